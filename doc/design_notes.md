@@ -54,6 +54,16 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Noise with a short save list.** ngspice stops .noise with "no data saved" under a restricted save list, so the noise runs save everything.
 
+## Mismatch
+
+**Switch imbalance above the plan.** The plan took 1.7 mV of threshold sigma per switch. The kit also draws each instance's width and length once, without area scaling, so a switch's conductance varies by about 0.65% and a quad's gate offset, (S1 + S4) against (S2 + S3), is 2.8 mV rms over the 20 quads of the mismatch bench's 10 seeds at tt. The worst quad (seed 10, mixer Q) reads -5.53 mV, which needs about code 27 and leaves about 2 mV of the DAC's -8 to +7.5 mV range.
+
+**Switch on-resistance.** The mixer's comment gave 8 ohm per switch. The mismatch bench measures 41.7 mS (24 ohm) at the running gate level of 1.43 V with the channel at vcm (tt), so the comment was corrected. No figure moves, because the gain was set in simulation.
+
+**Mixer gate level in a static bench.** The AC coupling centres the 25% gate waveform on vgb, so its high plateau sits three quarters of the coupled swing above vgb. The LO-running transient at tt shows the plateau rising from 1.40 to 1.46 V, and the mismatch bench sets every gate to vgb + 0.75 x 0.92 x VDD (1.43 V at tt), its middle.
+
+**Results across operating points.** `let` sees only the current plot, so the mismatch deck keeps its results in the constant plot, which every later op can read.
+
 ## Run times
 
 The gain transient is the longest run. Each corner was timed on revision e9fd161 with `signoff sim signoff/tarmix.toml gain --corner CORNER`, one ngspice thread, user time.
