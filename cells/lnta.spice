@@ -36,7 +36,7 @@ xrct ct vcm vss rhigh w=1u l=13.4u
 * A trim offset makes the on switches' resistances unequal, so the blocker current raises a common-mode
 * voltage at rf_p and rf_n that the next mixer's switches then see. 20p at the centre tap gives that
 * voltage a low impedance through cs without loading the signal, and 0.3p per node holds it down at
-* the phase changes, which cut each dac's effect on the other path's im2 from 1.6 to about 0.3 of its own.
+* the phase changes, which cut each dac's effect on the other path's im2 from 1.65 to 0.24 of its own.
 xcct ct vss cap_cmim w=115.5u l=115.5u
 xcrf_p rf_p vss cap_cmim w=14.1u l=14.1u
 xcrf_n rf_n vss cap_cmim w=14.1u l=14.1u

@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below was worked as a concrete case, and the plan was fixed before the circuits were drawn up.
 A second set of cases, found later by reading the plan and the specification, is in the second table.
+The third table holds the cases found by running the first release again, in a fresh clone and beyond its own benches.
 Benches named here are decks in ``benches/`` and rows are those of ``signoff/tarmix.toml``.
 
 First review
@@ -101,3 +102,44 @@ Second review
      - serious
      - Each buffer has a loop-break probe.
      - ``buffer_loop`` measures both loops by Tian's method on the whole receiver, held to 55 degrees by rows.
+
+Review of the first release
+---------------------------
+
+The first release was run again in a fresh clone and on transistors at cases beyond its own benches.
+F5 is serious and the others are minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The gain bench took its no-tone output 23 to 47 ns after the LO started, while Rb x Cc and the TIA were still settling. A -26 dBm CW blocker from time zero read 0.79 mV of differential output from 93 to 193 ns against under 2 uV from 400 to 600 ns.
+     - minor
+     - GAIN_FIX
+     - GAIN_COVER
+   * - F2
+     - The same revision took 7 min 12 s of CI on one 8-core machine and 18 min 16 s on another.
+     - minor
+     - ``.ci/run`` prints its wall time and the CPU time of every process it waited for. Long sweeps stay in recorded make targets (``make trim_coupling``).
+     - The times of each release's fresh-clone CI run, recorded in ``doc/design_notes.md``.
+   * - F3
+     - The switch gate peaks at 1.558 V at ff_cold against the project's 1.6 V row, and drawn parasitics will change the coupling ratio.
+     - minor
+     - The row stays, and the LO drive is changed if the margin goes.
+     - ``dcop`` row ``switch_gate_peak`` on the schematic. The drawn and extracted core is not built yet (``layout-core`` in ``signoff/pending``).
+   * - F4
+     - IM3 products grew 2.85 dB per dB from -30 to -25 dBm per tone and 2.6 dB per dB from -25 to -20 dBm on transistors at tt, so an intercept extrapolated from those levels is off by a few dB.
+     - minor
+     - The model and the recorded two-tone run use levels where the slope is 3 within 0.2, and print it.
+     - Not built yet. The model bench and the recorded run stand in ``signoff/pending`` (``tarmix:spec:iip3``, ``two-tone-records``).
+   * - F5
+     - Each DAC moved the other path's IM2 1.65 times as much as its own (6.45 against 3.91 uV per code at tt), with the same sign from I to Q and the opposite sign from Q to I, so alternating per-path searches diverge.
+     - serious
+     - The trim offset raised a common-mode voltage at the shared RF nodes that reached the next mixer's switches. 20 pF from the balun centre tap to ground and 0.3 pF from each RF node to ground give it a low impedance. Cause and trials are in ``doc/design_notes.md``.
+     - ``make trim_coupling``, recorded before and after the fix in ``doc/trim_coupling.md`` (cross over own 1.65 before, 0.24 after). The trim bench's searches over 10 seeds are not built yet (``tarmix:spec:iip2``).

@@ -104,3 +104,8 @@ def test_no_own_effect_fails():
 def test_step_outside_range_fails():
     with pytest.raises(coupling.CouplingInputError):
         coupling.code_pairs(16)
+
+
+def test_window_is_the_last_beat_period():
+    assert coupling.window("600n") == "400 to 600 ns"
+    assert coupling.window("800n") == "600 to 800 ns"

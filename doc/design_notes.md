@@ -62,7 +62,33 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Mixer gate level in a static bench.** The AC coupling centres the 25% gate waveform on vgb, so its high plateau sits three quarters of the coupled swing above vgb. The LO-running transient at tt shows the plateau rising from 1.40 to 1.46 V, and the mismatch bench sets every gate to vgb + 0.75 x 0.92 x VDD (1.43 V at tt), its middle.
 
+**Matched devices as separate instances.** Copies made with m share one mismatch draw, scaled to the instance's whole area. The mixer switches, the TIA input pairs, the CMFB reference pair, and in each DAC the 32 unit sources, the 11 steering switches and the two load resistors are separate instances with m = 1. The TIA sinks (m = 11) and loads (m = 104) are one instance per side, so each side draws once with the sigma of its whole area, which is right for threshold and mobility. The kit's width and length draws are not scaled by m, so those two sides read slightly more mismatch than their area gives. The tail, the bias diodes and the DAC reference mirror are shared by both sides and move no offset.
+
 **Results across operating points.** `let` sees only the current plot, so the mismatch deck keeps its results in the constant plot, which every later op can read.
+
+## I/Q coupling of the trim
+
+**Each DAC moved the other path's IM2 more than its own.** With two tones 190 and 195 MHz below the LO at -30 dBm each, and no mismatch, DAC I moved the I output's IM2 by 3.91 uV per code and the Q output's by 6.45 uV per code, and DAC Q the reverse with the opposite sign (`make trim_coupling` on revision 236887f, tt, in `doc/trim_coupling.md`). Alternating per-path searches on that map diverge, because one pass multiplies the error by 2.7.
+
+**Cause.** A trim offset makes the two switches that conduct in one phase unequal, so the blocker current that flows through them in series raises a common-mode voltage at rf_p and rf_n. The RF nodes had no low common-mode impedance of their own, since the balun centre tap reached vcm through 20 kohm only and each node carried only its switch junctions and wiring. That voltage therefore outlasted the phase and modulated the switches of the next mixer, which turned one path's imbalance into the other path's IM2. Runs at codes (24, 16) on copies of the cells, windows 400 to 600 ns, showed it (cross over own effect):
+
+| change | own (uV per code) | cross (uV per code) | ratio |
+|---|---|---|---|
+| first release | 3.91 | 6.30 | 1.61 |
+| 5 pF from the centre tap to ground | 2.36 | 1.65 | 0.70 |
+| 10 pF at the centre tap | 2.24 | 1.39 | 0.62 |
+| 20 pF at the centre tap | 2.10 | 1.27 | 0.60 |
+| 20 pF at the centre tap, at codes (16, 24) | 2.02 | 1.17 | 0.58 |
+| 0.2 pF more at each RF node | 4.14 | 3.26 | 0.79 |
+| 0.6 pF more at each RF node | 5.05 | 0.54 | 0.11 |
+| 20 pF at the centre tap and 0.2 pF more at each RF node | 2.55 | 0.89 | 0.35 |
+| 20 pF at the centre tap and 0.6 pF more at each RF node | 3.28 | 0.05 | 0.02 |
+
+The first release's figure comes from the 800 ns run that confirmed the settling. The centre-tap capacitor alone levels off near 0.6, because the balun halves' common-mode inductance and Cs stand between it and the switches. Capacitance right at the RF nodes acts at the phase changes and carries the rest. The review of the first release (Design review of the architecture, F5) found that Cs cut to 2 pF doubled the own effect and left the cross effect near 6.9 uV per code. That is consistent with this cause, since a smaller Cs gives the common mode no new path.
+
+**Fix.** 20 pF from the centre tap to ground and 0.3 pF of MIM from each RF node to ground, both in the LNTA cell. The centre-tap capacitor carries no differential current. The RF node capacitors take a little of the signal current, and the noise estimate at ss_hot moved from 6.54 to 5.75 dB and the worst S11 at ss_cold from -14.95 to -15.25 dB with both in place (noise and s11, signoff sim at those corners). With the fix the own effect is 2.56 uV per code and the cross effect 0.61 to 0.62 uV per code, a worst ratio of 0.24 against 1.65 before (`make trim_coupling` on revision 7083750, tt, in `doc/trim_coupling.md`).
+
+**Unsettled windows.** A first set of runs with the window ending at 400 ns read the own effect of the first release as 10.7 uV per code instead of 3.9, because the IM2 was still settling after the tones started at time zero. Those runs (the centre-tap, RF-node and C_in trials, a gate bias moved by 50 mV either way, and separate RF nodes with their own Cs for each mixer) were discarded, and every figure above comes from windows that start at 400 ns.
 
 ## Run times
 
