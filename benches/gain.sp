@@ -5,8 +5,10 @@ tarmix conversion gain, power
 .param flo=2.14g tlo={1/flo} tedge=25p emf=2m
 
 * windows in lo periods, kept equal to those in the control block
+* the no-tone window opens 300 periods after the lo starts. The start-up offset settles with the tia pole, and with
+* trim codes 31 and 0 at ss_cold it is there within 40 uV (0.1% of the tone's output) of its value 1 us later
 * the tone settles for 600 periods, 5.8 times the slowest corner's tia pole
-.param ton={100*tlo} tstop={800*tlo}
+.param ton={350*tlo} tstop={1050*tlo}
 
 * supplies
 vrf vdd_rf 0 {vdd}
@@ -46,10 +48,10 @@ run
 let vi = v(out_i_p) - v(out_i_n)
 let vq = v(out_q_p) - v(out_q_n)
 let tlo = 1/2.14e9
-let t0 = 50*tlo
-let t1 = 100*tlo
-let t2 = 700*tlo
-let t3 = 800*tlo
+let t0 = 300*tlo
+let t1 = 350*tlo
+let t2 = 950*tlo
+let t3 = 1050*tlo
 meas tran vi_off avg vi from=$&t0 to=$&t1
 meas tran vq_off avg vq from=$&t0 to=$&t1
 meas tran vi_on avg vi from=$&t2 to=$&t3
