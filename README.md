@@ -27,26 +27,36 @@ Tarmix is a SAW-less current-mode receive downconverter hard macro for the 2110 
 
 Every figure is from the schematic with estimated wire loads, since the core is not drawn yet. Each names its bench (a deck in `benches/`) and corner. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
-All figures below come from the `signoff run signoff/tarmix.toml` of revision e9fd161 on 2026-12-19, read from its `spec/values.csv`. The `.ci/run` of revision 1e2e562, in a fresh clone, gave the same values.
+All figures below come from the `.ci/run` of revision aadaca0 in a fresh clone with an empty HOME on 2026-12-20, read from its `spec/values.csv`.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| conversion gain (dB, from EMF/2) | at least 25 | 35.19 | 33.78 | 33.68 | 35.47 | gain |
+| conversion gain (dB, from EMF/2) | at least 25 | 35.09 | 33.12 | 33.07 | 35.55 | gain |
 | power (mW) | at most 36 at tt | 20.06 | | | | gain |
-| DSB noise figure, estimate (dB) | at most 7 (5 at tt, stretch) | 3.59 | 6.54 | 6.08 | 2.93 | noise |
-| worst S11, 2.11 to 2.17 GHz (dB) | at most -8 | -27.96 | -18.07 | -14.95 | -19.68 | s11 |
-| TIA differential phase margin, worse TIA (deg) | at least 55 | 87.3 | 87.7 | 84.9 | 86.6 | tia_loop |
-| TIA common-mode phase margin, worse TIA (deg) | at least 55 | 100.5 | 102.1 | 101.0 | 97.6 | tia_loop |
+| DSB noise figure, estimate (dB) | at most 7 (5 at tt, stretch) | 3.42 | 5.75 | 4.95 | 2.83 | noise |
+| worst S11, 2.11 to 2.17 GHz (dB) | at most -8 | -27.35 | -18.53 | -15.25 | -19.72 | s11 |
+| TIA differential phase margin, worse TIA (deg) | at least 55 | 87.3 | 87.7 | 85.0 | 86.6 | tia_loop |
+| TIA common-mode phase margin, worse TIA (deg) | at least 55 | 91.7 | 94.6 | 93.4 | 87.9 | tia_loop |
 | bias settling after a 1 us ramp (us) | at most 10 | 0 | 0.17 | 0.13 | 0 | startup |
-| vcm buffer phase margin (deg) | at least 55 | 90.8 | 91.0 | 91.0 | 90.5 | buffer_loop |
+| vcm buffer phase margin (deg) | at least 55 | 113.0 | 112.9 | 117.4 | 112.9 | buffer_loop |
 | vgb buffer phase margin (deg) | at least 55 | 73.3 | 72.9 | 74.1 | 74.1 | buffer_loop |
 | least TIA tail VSD (V) | at least 0.1 | 0.383 | 0.293 | 0.244 | 0.481 | dcop |
-| peak switch VGS (V) | at most 1.32 | 1.077 | 1.014 | 1.090 | 1.120 | dcop |
-| peak switch gate voltage (V) | at most 1.6 | 1.475 | 1.373 | 1.450 | 1.558 | dcop |
+| peak switch VGS (V) | at most 1.32 | 1.078 | 1.014 | 1.090 | 1.122 | dcop |
+| peak switch gate voltage (V) | at most 1.6 | 1.475 | 1.372 | 1.449 | 1.557 | dcop |
 | trim step scaled to 1.2 V (mV) | 0.45 to 0.55 | 0.500 | 0.500 | 0.494 | 0.502 | dcop |
-| TIA common mode from vcm after release from the supply (mV) | at most 20 | 3.07 | 3.31 | 4.07 | 2.92 | tia_restart |
+| TIA common mode from vcm after release from the supply (mV) | at most 20 | 3.14 | 3.67 | 4.07 | 2.93 | tia_restart |
 
-The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 1.6 dB below the gain bench at tt and 5.1 dB below at ss_cold, so it errs high (see `doc/design_notes.md`). Rows of the specification for the model, the trim search and its logic are not built yet.
+The mismatch bench runs at tt with 10 fixed seeds (seed N is sample N).
+
+| figure | limit | worst of 10 seeds | bench |
+|---|---|---|---|
+| least step of either trim DAC (mV) | above 0 | 0.451 (seed 9) | mismatch |
+| worse TIA differential output offset, LO static (mV) | at most 10 | 2.09 (seed 1) | mismatch |
+| switch-quad gate offset, S1 and S4 against S2 and S3 (mV, printed) | | -5.35, rms 2.39 over 20 quads | mismatch |
+
+The trim DACs' cross effect on the other path's IM2 is 0.24 of their own effect at tt, against 1.65 in the first release (`make trim_coupling`, recorded in `doc/trim_coupling.md`).
+
+The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.9 dB below the gain bench at tt and 2.5 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`). Rows of the specification for the model, the trim search and its logic are not built yet.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -59,6 +69,7 @@ Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 | `make` | runs the receiver's benches at the typical corner and prints their figures |
 | `make lnta_block` | the LNTA's own transconductance, headroom and noise with bench stand-ins for its bias and load, a design bench that no row uses |
 | `make test` | runs what CI runs: the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs of about 25 CPU minutes each, run side by side) |
 
 ngspice 45 with the PDK under `$PDK_ROOT`, Python 3 and pytest are needed. `.ci/run` installs pytest.
 
@@ -67,8 +78,8 @@ ngspice 45 with the PDK under `$PDK_ROOT`, Python 3 and pytest are needed. `.ci/
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the levels above (`core`, `tarmix`) |
-| `benches/` | ngspice decks, one per figure group |
-| `tarmix/` | Python measurement code (the noise combination) |
+| `benches/` | ngspice decks, one per figure group, and in `benches/records/` the decks of recorded make targets |
+| `tarmix/` | Python measurement code (the noise combination and the trim sensitivity record) |
 | `tests/` | pytest tests, and the planted fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the trim coupling record |

@@ -52,11 +52,15 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **ngspice control language.** `alter` does not expand `$&` references, and `let` sees only the current plot. The first dcop run therefore never asserted freeze and read 0.2 V on the frozen gates. Values now pass between runs as variables, and `alter` takes a vector of the current plot. Vectors named a, b, c or d also shadow nodes of those names in `v()`, so the Tian terms are named ta to td.
 
+**No-tone window during start-up.** The gain bench took its no-tone output 50 to 100 LO periods after the LO started, while the coupling capacitors and the TIA were still settling. On the symmetric schematic that output is near zero at any time, so the error did not show. A run at ss_cold with trim codes 31 on I and 0 on Q, so that the offset is not zero by symmetry, and with the tone off for 1.2 us showed the no-tone average within 40 uV (0.1% of the tone's output) of its value 1 us later from 300 periods on. The no-tone window is now 300 to 350 periods, the tone starts at 350 and settles for 600 periods, and its window is 950 to 1050 periods. A 10 ps step in place of 5 ps saved a third of the CPU time but read the gain 0.12 dB low at ss_cold, so the step stays at 5 ps.
+
+**Transient operating point at ss_cold.** Since the common-mode capacitors were added to the LNTA, the frozen-state operating point at ss_cold no longer converges by gmin or source stepping, and ngspice reaches it by its transient fallback (dcop, noise, s11, tia_loop and tia_restart, which signoff reports as a note). The capacitors carry no DC current, so the solution is the same circuit's, and every row at ss_cold is met with figures close to the first release's. A nodeset that lets the direct methods converge has not been tried yet.
+
 **Noise with a short save list.** ngspice stops .noise with "no data saved" under a restricted save list, so the noise runs save everything.
 
 ## Mismatch
 
-**Switch imbalance above the plan.** The plan took 1.7 mV of threshold sigma per switch. The kit also draws each instance's width and length once, without area scaling, so a switch's conductance varies by about 0.65% and a quad's gate offset, (S1 + S4) against (S2 + S3), is 2.8 mV rms over the 20 quads of the mismatch bench's 10 seeds at tt. The worst quad (seed 10, mixer Q) reads -5.53 mV, which needs about code 27 and leaves about 2 mV of the DAC's -8 to +7.5 mV range.
+**Switch imbalance above the plan.** The plan took 1.7 mV of threshold sigma per switch. The kit also draws each instance's width and length once, without area scaling, so a switch's conductance varies by about 0.65% and a quad's gate offset, (S1 + S4) against (S2 + S3), is 2.8 mV rms over the 20 quads of the mismatch bench's 10 seeds at tt (signoff sim on revision c834a7e). The worst quad (seed 10, mixer Q) reads -5.53 mV, which needs about code 27 and leaves about 2 mV of the DAC's -8 to +7.5 mV range. The LNTA's later capacitors change the order of the draws, and the CI run of revision aadaca0 reads 2.39 mV rms with -5.35 mV worst.
 
 **Switch on-resistance.** The mixer's comment gave 8 ohm per switch. The mismatch bench measures 41.7 mS (24 ohm) at the running gate level of 1.43 V with the channel at vcm (tt), so the comment was corrected. No figure moves, because the gain was set in simulation.
 
@@ -101,4 +105,6 @@ The gain transient is the longest run. Each corner was timed on revision e9fd161
 | ss_cold | 6 min 49 s |
 | ff_cold | 7 min 33 s |
 
-reltol of 1e-4 took 10 min 34 s at tt for a gain 0.01 dB away, so the gain bench runs at 1e-3 with Gear integration. A whole `.ci/run` of revision 1e2e562 in a fresh clone with an empty HOME took 7 min 12 s on 8 cores (430 s for pytest and `signoff run`, 49 CPU minutes in all). Earlier revisions took 7 min 45 s (cb78e1f) and 9 min 4 s.
+reltol of 1e-4 took 10 min 34 s at tt for a gain 0.01 dB away, so the gain bench runs at 1e-3 with Gear integration. On the machine of the second release the same first-release gain deck took 15 min 38 s at tt and 14 min 57 s at ss_cold, about 2.3 times as long. With the settled no-tone window the deck simulates 1050 LO periods in place of 800 and took 21 min 33 s at tt and 20 min 47 s at ss_cold there (`/usr/bin/time` on `signoff sim`), which corresponds to about 9.5 minutes on the first machine. A whole `.ci/run` of revision 1e2e562 in a fresh clone with an empty HOME took 7 min 12 s on 8 cores (430 s for pytest and `signoff run`, 49 CPU minutes in all). Earlier revisions took 7 min 45 s (cb78e1f) and 9 min 4 s.
+
+The `.ci/run` of revision aadaca0 in a fresh clone with an empty HOME took 27 min 0 s of wall time on the 8 cores of the second release's machine, and 149 CPU minutes (the shell's `times` for every process it waited for). The four gain transients run side by side and set most of it.
