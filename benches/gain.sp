@@ -5,8 +5,8 @@ tarmix conversion gain, power
 .param flo=2.14g tlo={1/flo} tedge=25p emf=2m
 
 * windows in lo periods, kept equal to those in the control block
-* the no-tone window opens 300 periods after the lo starts. The start-up offset settles with the tia pole, and with
-* trim codes 31 and 0 at ss_cold it is there within 40 uV (0.1% of the tone's output) of its value 1 us later
+* the no-tone window opens 300 periods after the lo starts, because the offset that the lo brings settles with the tia pole.
+* with trim codes 31 and 0 at ss_cold it is there within 40 uV of its value at 1.2 us, under 0.1% of the tone's output
 * the tone settles for 600 periods, 5.8 times the slowest corner's tia pole
 .param ton={350*tlo} tstop={1050*tlo}
 

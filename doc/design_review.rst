@@ -121,7 +121,7 @@ F5 is serious and the others are minor.
    * - F1
      - The gain bench took its no-tone output 23 to 47 ns after the LO started, while Rb x Cc and the TIA were still settling. A -26 dBm CW blocker from time zero read 0.79 mV of differential output from 93 to 193 ns against under 2 uV from 400 to 600 ns.
      - minor
-     - The no-tone window is 300 to 350 LO periods after the LO starts, and the tone starts at 350 periods and settles for 600 before its window. A run at ss_cold with trim codes 31 on I and 0 on Q, so that the offset is not zero by symmetry, showed the no-tone output within 40 uV (0.1% of the tone's output) of its value 1 us later from 300 periods on.
+     - The no-tone window is 300 to 350 LO periods after the LO starts, and the tone starts at 350 periods and settles for 600 before its window. A run at ss_cold with trim codes 31 on I and 0 on Q, so that the offset is not zero by symmetry, showed the no-tone output within 40 uV (0.1% of the tone's output) of its value at 1.2 us from 300 periods on.
      - ``gain`` at every corner, with its CPU time recorded in ``doc/design_notes.md``.
    * - F2
      - The same revision took 7 min 12 s of CI on one 8-core machine and 18 min 16 s on another.

@@ -52,7 +52,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **ngspice control language.** `alter` does not expand `$&` references, and `let` sees only the current plot. The first dcop run therefore never asserted freeze and read 0.2 V on the frozen gates. Values now pass between runs as variables, and `alter` takes a vector of the current plot. Vectors named a, b, c or d also shadow nodes of those names in `v()`, so the Tian terms are named ta to td.
 
-**No-tone window during start-up.** The gain bench took its no-tone output 50 to 100 LO periods after the LO started, while the coupling capacitors and the TIA were still settling. On the symmetric schematic that output is near zero at any time, so the error did not show. A run at ss_cold with trim codes 31 on I and 0 on Q, so that the offset is not zero by symmetry, and with the tone off for 1.2 us showed the no-tone average within 40 uV (0.1% of the tone's output) of its value 1 us later from 300 periods on. The no-tone window is now 300 to 350 periods, the tone starts at 350 and settles for 600 periods, and its window is 950 to 1050 periods. A 10 ps step in place of 5 ps saved a third of the CPU time but read the gain 0.12 dB low at ss_cold, so the step stays at 5 ps.
+**No-tone window during start-up.** The gain bench took its no-tone output 50 to 100 LO periods after the LO started, while the coupling capacitors and the TIA were still settling. On the symmetric schematic that output is near zero at any time, so the error did not show. A run at ss_cold with trim codes 31 on I and 0 on Q, so that the offset is not zero by symmetry, and with the tone off for 1.2 us showed the no-tone average within 40 uV (0.1% of the tone's output) of its value at 1.2 us from 300 periods on. The no-tone window is now 300 to 350 periods, the tone starts at 350 and settles for 600 periods, and its window is 950 to 1050 periods. A 10 ps step in place of 5 ps saved a third of the CPU time but read the gain 0.12 dB low at ss_cold, so the step stays at 5 ps.
 
 **Transient operating point at ss_cold.** Since the common-mode capacitors were added to the LNTA, the frozen-state operating point at ss_cold no longer converges by gmin or source stepping, and ngspice reaches it by its transient fallback (dcop, noise, s11, tia_loop and tia_restart, which signoff reports as a note). The capacitors carry no DC current, so the solution is the same circuit's, and every row at ss_cold is met with figures close to the first release's. A nodeset that lets the direct methods converge has not been tried yet.
 
