@@ -10,19 +10,14 @@ xn2 drv mid vss vss sg13_lv_nmos w=15u l=0.13u ng=6
 
 * coupling, one per gate
 * 0.75 pF: ten times the switch gate, so about 90% of the swing reaches it
-xcc_p drv gate_p cap_cmim w=22.3u l=22.3u
-xcc_n drv gate_n cap_cmim w=22.3u l=22.3u
+* top plate on the gate, so the bottom plate's substrate capacitance loads the driver instead
+xcc_p gate_p drv cap_cmim w=22.3u l=22.3u
+xcc_n gate_n drv cap_cmim w=22.3u l=22.3u
 
 * gate bias
 * 20 kohm rhigh: rb x cc near 15 ns puts the high-pass corner near 10 MHz, far below the lo
 xrb_p gate_p vg_p vss rhigh w=0.5u l=6.1u
 xrb_n gate_n vg_n vss rhigh w=0.5u l=6.1u
-
-* gate routes
-xw_gate_p gate_p vss cparasitic c=6f
-xw_gate_n gate_n vss cparasitic c=6f
-xw_drv drv vss cparasitic c=10f
-xw_mid mid vss cparasitic c=2f
 
 * freeze pull devices
 * 2u pmos: about 1 kohm against the 20 kohm rb, so a held gate sits within 30 mV of vdd

@@ -8,10 +8,4 @@ xs2 rf_n g2 bb_n vss sg13_lv_nmos w=40u l=0.13u ng=20
 xs3 rf_p g3 bb_n vss sg13_lv_nmos w=40u l=0.13u ng=20
 xs4 rf_n g4 bb_p vss sg13_lv_nmos w=40u l=0.13u ng=20
 
-* wire loads, quad to its pins
-xw_rf_p rf_p vss cparasitic c=8f
-xw_rf_n rf_n vss cparasitic c=8f
-xw_bb_p bb_p vss cparasitic c=6f
-xw_bb_n bb_n vss cparasitic c=6f
-
 .ends mixer
