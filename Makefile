@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECEIVER_BENCHES := gain dcop s11 noise tia_loop buffer_loop startup tia_restart
 DESIGN_BENCHES := lnta_block
 
-.PHONY: all typical test pytest signoff trim_coupling $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
+.PHONY: all typical test pytest signoff trim_coupling gds layout layout_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
 
 all: typical
 
@@ -11,20 +11,35 @@ typical: $(RECEIVER_BENCHES)
 $(RECEIVER_BENCHES) $(DESIGN_BENCHES):
 	signoff sim signoff/tarmix.toml $@ --corner tt
 
-# two-tone trim sensitivities on transistors at tt, appended to the record
-COUPLING_TAG ?= $(shell git rev-parse --short HEAD)
-trim_coupling:
-	python3 -m tarmix.coupling --tag $(COUPLING_TAG) --record doc/trim_coupling.md
+# two-tone trim sensitivities on transistors at tt with the extracted core, appended to the record
+COUPLING_TAG ?= $(shell git rev-parse --short HEAD)-extracted
+trim_coupling: layout
+	python3 -m tarmix.coupling --tag $(COUPLING_TAG) --core build/layout/core.pex.spice --record doc/trim_coupling.md
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	python3 -m pytest -q tests
 
+# configurations run side by side, each into its own log, printed once all have ended
 signoff:
 	@mkdir -p build
+	@for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \
-		signoff run $$config | tee $$log; \
+		cat $$log; \
 		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; exit $$status
+
+# drawn core: gds, then magic's extraction with the fingers of each transistor joined
+gds:
+	$(PYTHON_EXE) layout/core.py
+
+layout: gds
+	signoff extract layout/extract.toml core
+	python3 -m tarmix.pex build/extracted/core.spice build/layout/core.pex.spice
+
+layout_plot: layout
+	$(PYTHON_EXE) layout/plot.py

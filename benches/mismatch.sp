@@ -31,7 +31,9 @@ xtop rf_in lo_0 lo_90 lo_180 lo_270 out_i_p out_i_n out_q_p out_q_n
 + ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 freeze vdd_rf vdd_lo vdd_bb 0 tarmix
 
 * switch quads on their own, every gate at the running on-level
-* the chain's switches are all off with the lo static, so their imbalance is taken here
+* the chain's switches are all off with the lo static, so their imbalance is taken here.
+* the mixer is part of the drawn core, so its schematic is read in for these two
+.include $ROOT/cells/mixer.spice
 xmix_i mi_rf_p mi_rf_n mi_bb_p mi_bb_n gate gate gate gate 0 mixer
 xmix_q mq_rf_p mq_rf_n mq_bb_p mq_bb_n gate gate gate gate 0 mixer
 vgate gate 0 {vdd}

@@ -20,8 +20,9 @@ PIN = {name: (LAYERS[name][0], 2) for name in METALS}
 TEXT = {name: (LAYERS[name][0], 25) for name in METALS}
 
 # cut size, cut space, enclosure used here (larger than the least the rules allow)
-CUTS = {"cont": (0.16, 0.20, 0.07), "via1": (0.19, 0.24, 0.06), "via2": (0.19, 0.24, 0.06),
-        "via3": (0.19, 0.24, 0.06), "via4": (0.19, 0.24, 0.06)}
+# large arrays need the wider cut space
+CUTS = {"cont": (0.16, 0.20, 0.07), "via1": (0.19, 0.30, 0.06), "via2": (0.19, 0.30, 0.06),
+        "via3": (0.19, 0.30, 0.06), "via4": (0.19, 0.30, 0.06)}
 VIA_BETWEEN = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2",
                ("metal3", "metal4"): "via3", ("metal4", "metal5"): "via4"}
 

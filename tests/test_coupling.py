@@ -109,3 +109,28 @@ def test_step_outside_range_fails():
 def test_window_is_the_last_beat_period():
     assert coupling.window("600n") == "400 to 600 ns"
     assert coupling.window("800n") == "600 to 800 ns"
+
+
+def test_extracted_core_replaces_the_schematic_levels(tmp_path):
+    core = tmp_path / "core.pex.spice"
+    coupling.write_run(str(tmp_path / "run"), 16, 24, "600n", "/cells", core=str(core))
+    deck = (tmp_path / "run" / "run.sp").read_text()
+    assert f".include {core}" in deck
+    assert ".include /cells/core.spice" not in deck
+    assert ".include /cells/mixer.spice" not in deck and ".include /cells/lo_driver.spice" not in deck
+    assert ".include /cells/lnta.spice" in deck and ".include /cells/tia.spice" in deck
+    assert ".param code_i=16 code_q=24" in deck
+
+
+def test_schematic_run_keeps_every_block(tmp_path):
+    coupling.write_run(str(tmp_path / "run"), 16, 16, "600n", "/cells")
+    deck = (tmp_path / "run" / "run.sp").read_text()
+    assert ".include /cells/core.spice" in deck and ".include /cells/mixer.spice" in deck
+
+
+def test_deck_without_the_core_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/cells/tarmix.spice\n.param code_i=16 code_q=16 tstop=600n tone=1\n")
+    monkeypatch.setattr(coupling, "DECK", str(deck))
+    with pytest.raises(coupling.CouplingInputError):
+        coupling.write_run(str(tmp_path / "run"), 16, 16, "600n", "/cells", core=str(tmp_path / "core.spice"))
