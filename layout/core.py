@@ -30,9 +30,10 @@ DRIVERS = {
 # heights above the row's axis, mirrored below it
 RING = (2.6, 3.4)
 RF_BUS = (4.4, 6.4)
+RF_FAR = (7.2, 9.2)
 BB_BUSES = ["i_p", "i_n", "q_p", "q_n"]
-BB_FIRST, BB_PITCH, BB_WIDTH = 7.2, 1.6, 1.0
-DRIVER_Y = 14.6
+BB_FIRST, BB_PITCH, BB_WIDTH = 10.0, 1.6, 1.0
+DRIVER_Y = 17.4
 RING_X = 62.0
 DUMMY_W = 2.34
 
@@ -70,10 +71,17 @@ def switch(cell, name, strap_side):
     device = kit.device(layout, "nmos", w="40u", l="0.13u", ng=20)
     kit.place(cell, device, centre - HALF, -1.0)
 
-    # gate strap over or under the fingers, run out into the gap where the driver's route lands
+    # gate straps over and under the fingers, so that the rf and the baseband strips each cross one.
+    # with one strap, the strips that crossed it were rf on some switches and baseband on others,
+    # and the unequal gate coupling gave an im2 offset of several trim codes
+    for side in (1, -1):
+        strap = Mirror(cell, side)
+        strap.rect("gatpoly", centre - 4.91, 1.13, centre + 4.91, 1.68)
+        strap.cuts("cont", centre - 4.91, 1.18, centre + 4.91, 1.68)
+        strap.rect("metal1", centre - 4.95, 1.22, centre + 4.95, 1.68)
+
+    # the driven strap runs out into the gap where the driver's route lands
     strap = Mirror(cell, strap_side)
-    strap.rect("gatpoly", centre - 4.91, 1.13, centre + 4.91, 1.68)
-    strap.cuts("cont", centre - 4.91, 1.18, centre + 4.91, 1.68)
     route = gate_route_x(name)
     strap.rect("metal1", min(centre - 4.95, route - 0.5), 1.22, max(centre + 4.95, route + 0.5), 1.68)
     strap.via(route - 0.5, 1.22, route + 0.5, 1.68, "metal1", "metal2")
@@ -147,9 +155,20 @@ def joiner_x(name):
 
 
 def buses(cell, rf_end):
-    """rf on metal 3 and 4 nearest the row, rf_p above and rf_n below; baseband on metal 3 beyond."""
-    for side, net in ((1, "rf_p"), (-1, "rf_n")):
-        Mirror(cell, side).via(rf_end, RF_BUS[0], RING_X + 1.0, RF_BUS[1], "metal3", "metal4")
+    """rf on metal 3 and 4 nearest the row, rf_p above and rf_n below; baseband on metal 3 beyond.
+
+    Each rf net also runs a second bus on the far side, beyond the other net's. The gate routes
+    cross both rf nets equally, where with one bus each a route crossed its own switch's rf net
+    above the row and the other net below it.
+    """
+    for side, near, far in ((1, "rf_p", "rf_n"), (-1, "rf_n", "rf_p")):
+        lane = Mirror(cell, side)
+        lane.via(rf_end, RF_BUS[0], RING_X + 1.0, RF_BUS[1], "metal3", "metal4")
+        x = rf_joiner_x(far)
+        lane.via(x - 0.5, RF_FAR[0], RING_X + 1.0, RF_FAR[1], "metal3", "metal4")
+        lane.via(x - 0.5, RF_FAR[0], x + 0.5, RF_FAR[1], "metal2", "metal3")
+        Mirror(cell, -side).via(x - 0.5, RF_BUS[0], x + 0.5, RF_BUS[1], "metal2", "metal3")
+        lane.rect("metal2", x - 0.5, -RF_BUS[1], x + 0.5, RF_FAR[1])
     for name in BB_BUSES:
         x = joiner_x(name)
         low, high = bb_bus(name)
@@ -158,6 +177,11 @@ def buses(cell, rf_end):
             lane.rect("metal3", min(x, -RING_X - 1.0), low, max(x, RING_X + 1.0), high)
             lane.via(x - 0.5, low, x + 0.5, high, "metal2", "metal3")
         kit.rect(cell, "metal2", x - 0.5, -high, x + 0.5, high)
+
+
+def rf_joiner_x(net):
+    """The riser that joins an rf net's bus on one side with its far bus on the other."""
+    return -(RING_X + 6.1 + (1.8 if net == "rf_n" else 0.0))
 
 
 # rails beyond the drivers, nearest first, and the left-hand risers that join those above and below

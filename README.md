@@ -68,18 +68,21 @@ Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 |---|---|
 | `make` | runs the receiver's benches at the typical corner and prints their figures |
 | `make lnta_block` | the LNTA's own transconductance, headroom and noise with bench stand-ins for its bias and load, a design bench that no row uses |
-| `make test` | runs what CI runs: the Python tests, then `signoff run` on every configuration in `signoff/` |
-| `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs of about 25 CPU minutes each, run side by side) |
+| `make layout` | draws the core into `build/layout/core.gds` (`make gds` alone), extracts it with Magic through `signoff extract`, and joins each transistor's fingers into `build/layout/core.pex.spice`, the netlist that the benches simulate |
+| `make layout_plot` | writes `doc/core_layout.png` from the drawn core |
+| `make test` | runs what CI runs: the Python tests, the layout, then `signoff run` on every configuration in `signoff/`, side by side |
+| `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with the extracted core and each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs, side by side) |
 
-ngspice 45 with the PDK under `$PDK_ROOT`, Python 3 and pytest are needed. `.ci/run` installs pytest.
+ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Python 3 with pytest, and a Python named by `$PYTHON_EXE` that has the klayout module are needed. `.ci/run` installs pytest.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the levels above (`core`, `tarmix`) |
+| `layout/` | the drawing scripts of the core (`core.py`) and its LO driver (`lo_driver.py`), the configuration that gives Magic's own extraction, and the script of the layout plot |
 | `benches/` | ngspice decks, one per figure group, and in `benches/records/` the decks of recorded make targets |
-| `tarmix/` | Python measurement code (the noise combination and the trim sensitivity record) |
+| `tarmix/` | Python code: the noise combination, the trim sensitivity record, and the joining of the extracted core's fingers |
 | `tests/` | pytest tests, and the planted fault patches in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design review table, design notes and the trim coupling record |
+| `signoff/` | the sign-off configurations of the receiver (`tarmix.toml`) and of the drawn core (`core.toml`), the copy of the locked limits, and the pending list |
+| `doc/` | design review table, design notes, the trim coupling record and the plot of the core's layout (`core_layout.png`, written by `make layout_plot`) |

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures name the bench and corner that gave them. All runs are on the schematic with estimated wire loads.
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures name the bench and corner that gave them. Runs before the drawn core are on the schematic with estimated wire loads; from the drawn core on, the core is simulated from its extraction.
 
 ## LNTA
 
@@ -93,6 +93,16 @@ The first release's figure comes from the 800 ns run that confirmed the settling
 **Fix.** 20 pF from the centre tap to ground and 0.3 pF of MIM from each RF node to ground, both in the LNTA cell. The centre-tap capacitor carries no differential current. The RF node capacitors take a little of the signal current, and the noise estimate at ss_hot moved from 6.54 to 5.75 dB and the worst S11 at ss_cold from -14.95 to -15.25 dB with both in place (noise and s11, signoff sim at those corners). With the fix the own effect is 2.56 uV per code and the cross effect 0.61 to 0.62 uV per code, a worst ratio of 0.24 against 1.65 before (`make trim_coupling` on revision 7083750, tt, in `doc/trim_coupling.md`).
 
 **Unsettled windows.** A first set of runs with the window ending at 400 ns read the own effect of the first release as 10.7 uV per code instead of 3.9, because the IM2 was still settling after the tones started at time zero. Those runs (the centre-tap, RF-node and C_in trials, a gate bias moved by 50 mV either way, and separate RF nodes with their own Cs for each mixer) were discarded, and every figure above comes from windows that start at 400 ns.
+
+## Drawn core
+
+The core is drawn by `layout/core.py` from the kit's PCells. The eight switches sit in one row in the order I1 Q1 I2 Q2 Q3 I3 Q4 I4, so I and Q share a centroid, and within each mixer S1 with S4 shares one with S2 with S3. A short dummy closes each end and a substrate tie surrounds the row. rf_p runs on a Metal3 and Metal4 bus above the row and rf_n on its mirror image below, each switch taking rf on its ten inner strips, so both RF nets reach every switch by mirrored routes. The baseband buses lie beyond them on both sides and join outside the ring. Each driver (`layout/lo_driver.py`) sits over or under the middle of its two switches with its two gate routes mirrored about its axis, two drivers above the row and two below. The drawn core's own rows (`signoff/core.toml`) are the LO swing at every gate and its spread across the eight gates, loaded as in the chain.
+
+**Extraction finger by finger.** Magic writes each finger as a device of its own, 292 devices for the core's 49 transistors. A 100 ns run of the two-tone trim deck (the whole chain) at tt took 220 s of ngspice user time with the mixer and drivers split into fingers, against 110 s with the schematic's devices, so every transient of the chain would have taken about twice as long. The netlist that is simulated is Magic's with the fingers of each transistor joined again (`tarmix/pex.py`, run by `make layout`). It keeps the junction areas and perimeters that Magic found and every wiring capacitance, and signoff compares it with the schematic and with Magic's capacitance. Joining also keeps one mismatch draw per transistor, as in the schematic. `signoff extract` on a configuration that names its own netlist returns that netlist, so Magic's netlist comes from `layout/extract.toml`, which does not.
+
+**Substrate ring corners.** The ring's four sides were first separate tie cells that touched only at the corners, which the DRC deck refused as notches (Act.a, Act.b, pSD.a). The side ties now run the ring's full height.
+
+**Large via arrays.** The via arrays along the RF buses broke V3.b1, which asks for a wider space in arrays of more than three by three. Every via array is now drawn at 0.30 um space.
 
 ## Run times
 
