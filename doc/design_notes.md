@@ -96,9 +96,11 @@ The first release's figure comes from the 800 ns run that confirmed the settling
 
 ## Drawn core
 
-The core is drawn by `layout/core.py` from the kit's PCells. The eight switches sit in one row in the order I1 Q1 I2 Q2 Q3 I3 Q4 I4, so I and Q share a centroid, and within each mixer S1 with S4 shares one with S2 with S3. A short dummy closes each end and a substrate tie surrounds the row. rf_p runs on a Metal3 and Metal4 bus above the row and rf_n on its mirror image below, each switch taking rf on its ten inner strips, so both RF nets reach every switch by mirrored routes. The baseband buses lie beyond them on both sides and join outside the ring. Each driver (`layout/lo_driver.py`) sits over or under the middle of its two switches with its two gate routes mirrored about its axis, two drivers above the row and two below. The drawn core's own rows (`signoff/core.toml`) are the LO swing at every gate and its spread across the eight gates, loaded as in the chain.
+The core is drawn by `layout/core.py` from the kit's PCells. The eight switches sit in one row in the order I1 Q1 I2 Q2 Q3 I3 Q4 I4, so I and Q share a centroid, and within each mixer S1 with S4 shares one with S2 with S3. A short dummy closes each end and a substrate tie surrounds the row. rf_p runs on a Metal3 and Metal4 bus above the row and rf_n on its mirror image below, each switch taking rf on its ten inner strips, so both RF nets reach every switch by mirrored routes. Beyond these lie a second bus of the other RF net and the baseband buses, which join their counterparts outside the ring. Each driver (`layout/lo_driver.py`) sits over or under the middle of its two switches with its two gate routes mirrored about its axis, two drivers above the row and two below. The drawn core's own rows (`signoff/core.toml`) are the LO swing at every gate and its spread across the eight gates, loaded as in the chain.
 
 **Extraction finger by finger.** Magic writes each finger as a device of its own, 292 devices for the core's 49 transistors. A 100 ns run of the two-tone trim deck (the whole chain) at tt took 220 s of ngspice user time with the mixer and drivers split into fingers, against 110 s with the schematic's devices, so every transient of the chain would have taken about twice as long. The netlist that is simulated is Magic's with the fingers of each transistor joined again (`tarmix/pex.py`, run by `make layout`). It keeps the junction areas and perimeters that Magic found and every wiring capacitance, and signoff compares it with the schematic and with Magic's capacitance. Joining also keeps one mismatch draw per transistor, as in the schematic. `signoff extract` on a configuration that names its own netlist returns that netlist, so Magic's netlist comes from `layout/extract.toml`, which does not.
+
+**IM2 offset from the drawn gates.** The first drawn core (revision ca42bdb) read an IM2 of 14.9 uV at I and 10.9 uV at Q with both DACs at mid-scale (`make trim_coupling`, tt), about 6 and 4 codes of the own effect, against under 1 uV on the schematic. Each switch had one gate strap, on its driver's side, and the source and drain strips that crossed it were rf on some switches and baseband on others. The gate routes also crossed the rf bus of their own side only. In mixer I the gates of S1 and S4 then coupled 1.9 fF to their own rf net and 0.05 fF to the other, and those of S2 and S3 1.0 and 0.4 fF, so the blockers moved the two pairs' gate voltages unequally. Every switch now has a strap on both sides, so the rf strips cross one and the baseband strips the other, and each rf net runs a second bus on the far side beyond the other net's, so every gate route crosses both. The pairs now differ by 0.2 fF, and the mid-scale IM2 is 3.6 uV on both paths (revision 3dad650). Each RF node carries 129 fF of wiring in place of 81 fF.
 
 **Substrate ring corners.** The ring's four sides were first separate tie cells that touched only at the corners, which the DRC deck refused as notches (Act.a, Act.b, pSD.a). The side ties now run the ring's full height.
 
