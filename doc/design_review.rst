@@ -132,7 +132,7 @@ F5 is serious and the others are minor.
      - The switch gate peaks at 1.558 V at ff_cold against the project's 1.6 V row, and drawn parasitics will change the coupling ratio.
      - minor
      - The row stays, and the LO drive is changed if the margin goes.
-     - ``dcop`` row ``switch_gate_peak`` on the schematic. The drawn and extracted core is not built yet (``layout-core`` in ``signoff/pending``).
+     - ``dcop`` row ``switch_gate_peak`` on the extracted core: 1.554 V at ff_cold in the ``.ci/run`` of revision 6c7217b, so the LO drive was not changed.
    * - F4
      - IM3 products grew 2.85 dB per dB from -30 to -25 dBm per tone and 2.6 dB per dB from -25 to -20 dBm on transistors at tt, so an intercept extrapolated from those levels is off by a few dB.
      - minor

@@ -25,38 +25,45 @@ Tarmix is a SAW-less current-mode receive downconverter hard macro for the 2110 
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, since the core is not drawn yet. Each names its bench (a deck in `benches/`) and corner. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
+The core (both mixers and the four LO drivers with their Cc, Rb and freeze pulls) is drawn, and every figure of the receiver simulates it from its layout extraction (wiring capacitance only, each transistor's fingers joined). The LNTA, the TIAs, the bias and the trim DACs are still schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic. Each figure names its bench (a deck in `benches/`) and corner. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
-All figures below come from the `.ci/run` of revision aadaca0 in a fresh clone with an empty HOME on 2026-12-20, read from its `spec/values.csv`.
+All figures below come from the `.ci/run` of revision 6c7217b in a fresh clone with an empty HOME on 2026-12-20, read from its `spec/values.csv`.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| conversion gain (dB, from EMF/2) | at least 25 | 35.09 | 33.12 | 33.07 | 35.55 | gain |
-| power (mW) | at most 36 at tt | 20.06 | | | | gain |
-| DSB noise figure, estimate (dB) | at most 7 (5 at tt, stretch) | 3.42 | 5.75 | 4.95 | 2.83 | noise |
-| worst S11, 2.11 to 2.17 GHz (dB) | at most -8 | -27.35 | -18.53 | -15.25 | -19.72 | s11 |
-| TIA differential phase margin, worse TIA (deg) | at least 55 | 87.3 | 87.7 | 85.0 | 86.6 | tia_loop |
-| TIA common-mode phase margin, worse TIA (deg) | at least 55 | 91.7 | 94.6 | 93.4 | 87.9 | tia_loop |
+| conversion gain (dB, from EMF/2) | at least 25 | 35.05 | 33.04 | 32.99 | 35.60 | gain |
+| power (mW) | at most 36 at tt | 19.72 | | | | gain |
+| DSB noise figure, estimate (dB) | at most 7 (5 at tt, stretch) | 3.34 | 5.45 | 4.61 | 2.79 | noise |
+| worst S11, 2.11 to 2.17 GHz (dB) | at most -8 | -27.17 | -18.71 | -15.35 | -19.72 | s11 |
+| TIA differential phase margin, worse TIA (deg) | at least 55 | 87.3 | 87.7 | 84.9 | 86.6 | tia_loop |
+| TIA common-mode phase margin, worse TIA (deg) | at least 55 | 91.6 | 94.5 | 93.4 | 87.8 | tia_loop |
 | bias settling after a 1 us ramp (us) | at most 10 | 0 | 0.17 | 0.13 | 0 | startup |
-| vcm buffer phase margin (deg) | at least 55 | 113.0 | 112.9 | 117.4 | 112.9 | buffer_loop |
-| vgb buffer phase margin (deg) | at least 55 | 73.3 | 72.9 | 74.1 | 74.1 | buffer_loop |
+| vcm buffer phase margin (deg) | at least 55 | 113.1 | 113.0 | 117.5 | 113.0 | buffer_loop |
+| vgb buffer phase margin (deg) | at least 55 | 73.2 | 72.9 | 74.0 | 74.0 | buffer_loop |
 | least TIA tail VSD (V) | at least 0.1 | 0.383 | 0.293 | 0.244 | 0.481 | dcop |
-| peak switch VGS (V) | at most 1.32 | 1.078 | 1.014 | 1.090 | 1.122 | dcop |
-| peak switch gate voltage (V) | at most 1.6 | 1.475 | 1.372 | 1.449 | 1.557 | dcop |
+| peak switch VGS (V) | at most 1.32 | 1.077 | 1.024 | 1.097 | 1.118 | dcop |
+| peak switch gate voltage (V) | at most 1.6 | 1.474 | 1.383 | 1.457 | 1.554 | dcop |
 | trim step scaled to 1.2 V (mV) | 0.45 to 0.55 | 0.500 | 0.500 | 0.494 | 0.502 | dcop |
 | TIA common mode from vcm after release from the supply (mV) | at most 20 | 3.14 | 3.67 | 4.07 | 2.93 | tia_restart |
 
-The mismatch bench runs at tt with 10 fixed seeds (seed N is sample N).
+The mismatch bench runs at tt with 10 fixed seeds (seed N is sample N). Its two standalone switch quads are the mixer's schematic.
 
 | figure | limit | worst of 10 seeds | bench |
 |---|---|---|---|
-| least step of either trim DAC (mV) | above 0 | 0.451 (seed 9) | mismatch |
-| worse TIA differential output offset, LO static (mV) | at most 10 | 2.09 (seed 1) | mismatch |
-| switch-quad gate offset, S1 and S4 against S2 and S3 (mV, printed) | | -5.35, rms 2.39 over 20 quads | mismatch |
+| least step of either trim DAC (mV) | above 0 | 0.460 (seed 9) | mismatch |
+| worse TIA differential output offset, LO static (mV) | at most 10 | 1.60 (seed 6) | mismatch |
+| switch-quad gate offset, S1 and S4 against S2 and S3 (mV, printed) | | 4.82 (seed 9, Q), rms 2.18 over 20 quads | mismatch |
 
-The trim DACs' cross effect on the other path's IM2 is 0.24 of their own effect at tt, against 1.65 in the first release (`make trim_coupling`, recorded in `doc/trim_coupling.md`).
+The drawn core has its own sign-off, `signoff/core.toml`, on the core alone from the same extraction. The same run gave SIGNOFF PASS for it: the kit's DRC deck finds no error, LVS matches the schematic (core, mixer and LO driver), the planted layout slip (S3 of each mixer on rf_n) fails LVS, and the `core_block` bench, with the chain's loads on the RF and baseband pins, gives these figures.
 
-The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.9 dB below the gain bench at tt and 2.5 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`). Rows of the specification for the model, the trim search and its logic are not built yet.
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| least LO swing at any switch gate, share of the supply (%) | at least 80 | 99.0 | 99.0 | 101.2 | 97.4 | core_block |
+| spread of the LO swing over the eight gates (%) | at most 2 | 0.10 | 0.20 | 0.19 | 0.12 | core_block |
+
+The trim DACs' cross effect on the other path's IM2 is 0.095 of their own effect at tt on the extracted core, against 0.24 on the schematic and 1.65 in the first release (`make trim_coupling`, recorded in `doc/trim_coupling.md`). The drawn core adds an IM2 of 3.6 uV per path at mid-scale, about 1.4 codes of trim.
+
+The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`). Rows of the specification for the model, the trim search and its logic are not built yet.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 

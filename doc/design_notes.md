@@ -54,7 +54,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **No-tone window during start-up.** The gain bench took its no-tone output 50 to 100 LO periods after the LO started, while the coupling capacitors and the TIA were still settling. On the symmetric schematic that output is near zero at any time, so the error did not show. A run at ss_cold with trim codes 31 on I and 0 on Q, so that the offset is not zero by symmetry, and with the tone off for 1.2 us showed the no-tone average within 40 uV (0.1% of the tone's output) of its value at 1.2 us from 300 periods on. The no-tone window is now 300 to 350 periods, the tone starts at 350 and settles for 600 periods, and its window is 950 to 1050 periods. A 10 ps step in place of 5 ps saved a third of the CPU time but read the gain 0.12 dB low at ss_cold, so the step stays at 5 ps.
 
-**Transient operating point at ss_cold.** Since the common-mode capacitors were added to the LNTA, the frozen-state operating point at ss_cold no longer converges by gmin or source stepping, and ngspice reaches it by its transient fallback (dcop, noise, s11, tia_loop and tia_restart, which signoff reports as a note). The capacitors carry no DC current, so the solution is the same circuit's, and every row at ss_cold is met with figures close to the first release's. A nodeset that lets the direct methods converge has not been tried yet.
+**Transient operating point at ss_cold.** Since the common-mode capacitors were added to the LNTA, the frozen-state operating point at ss_cold did not converge by gmin or source stepping, and ngspice reached it by its transient fallback (dcop, noise, s11, tia_loop and tia_restart, which signoff reports as a note). The capacitors carry no DC current, so the solution is the same circuit's, and every row at ss_cold was met with figures close to the first release's. With the extracted core (revision 6c7217b) dcop, noise, s11 and tia_loop converge by gmin stepping again, and only tia_restart at ss_cold still falls back. A nodeset has not been tried.
 
 **Noise with a short save list.** ngspice stops .noise with "no data saved" under a restricted save list, so the noise runs save everything.
 
@@ -120,3 +120,5 @@ The gain transient is the longest run. Each corner was timed on revision e9fd161
 reltol of 1e-4 took 10 min 34 s at tt for a gain 0.01 dB away, so the gain bench runs at 1e-3 with Gear integration. On the machine of the second release the same first-release gain deck took 15 min 38 s at tt and 14 min 57 s at ss_cold, about 2.3 times as long. With the settled no-tone window the deck simulates 1050 LO periods in place of 800 and took 21 min 33 s at tt and 20 min 47 s at ss_cold there (`/usr/bin/time` on `signoff sim`), which corresponds to about 9.5 minutes on the first machine. A whole `.ci/run` of revision 1e2e562 in a fresh clone with an empty HOME took 7 min 12 s on 8 cores (430 s for pytest and `signoff run`, 49 CPU minutes in all). Earlier revisions took 7 min 45 s (cb78e1f) and 9 min 4 s.
 
 The `.ci/run` of revision aadaca0 in a fresh clone with an empty HOME took 27 min 0 s of wall time on the 8 cores of the second release's machine, and 149 CPU minutes (the shell's `times` for every process it waited for). The four gain transients run side by side and set most of it.
+
+The `.ci/run` of revision 6c7217b, the first with the drawn core, took 8 min 58 s of wall time (538 s) and 59 CPU minutes on the 8 cores of this release's machine, in a fresh clone with an empty HOME. That covers pytest, the layout with Magic's extraction, and both configurations side by side. On the same machine `signoff sim signoff/tarmix.toml gain --corner tt` on the extracted core took about 10 minutes of wall time alone.
