@@ -100,7 +100,7 @@ The core is drawn by `layout/core.py` from the kit's PCells. The eight switches 
 
 **Extraction finger by finger.** Magic writes each finger as a device of its own, 292 devices for the core's 49 transistors. A 100 ns run of the two-tone trim deck (the whole chain) at tt took 220 s of ngspice user time with the mixer and drivers split into fingers, against 110 s with the schematic's devices, so every transient of the chain would have taken about twice as long. The netlist that is simulated is Magic's with the fingers of each transistor joined again (`tarmix/pex.py`, run by `make layout`). It keeps the junction areas and perimeters that Magic found and every wiring capacitance, and signoff compares it with the schematic and with Magic's capacitance. Joining also keeps one mismatch draw per transistor, as in the schematic. `signoff extract` on a configuration that names its own netlist returns that netlist, so Magic's netlist comes from `layout/extract.toml`, which does not.
 
-**IM2 offset from the drawn gates.** The first drawn core (revision ca42bdb) read an IM2 of 14.9 uV at I and 10.9 uV at Q with both DACs at mid-scale (`make trim_coupling`, tt), about 6 and 4 codes of the own effect, against under 1 uV on the schematic. Each switch had one gate strap, on its driver's side, and the source and drain strips that crossed it were rf on some switches and baseband on others. The gate routes also crossed the rf bus of their own side only. In mixer I the gates of S1 and S4 then coupled 1.9 fF to their own rf net and 0.05 fF to the other, and those of S2 and S3 1.0 and 0.4 fF, so the blockers moved the two pairs' gate voltages unequally. Every switch now has a strap on both sides, so the rf strips cross one and the baseband strips the other, and each rf net runs a second bus on the far side beyond the other net's, so every gate route crosses both. The pairs now differ by 0.2 fF, and the mid-scale IM2 is 3.6 uV on both paths (revision 3dad650). Each RF node carries 129 fF of wiring in place of 81 fF.
+**IM2 offset from the drawn gates.** The first drawn core (revision ca42bdb) read an IM2 of 14.9 uV at I and 10.9 uV at Q with both DACs at mid-scale (`make trim_coupling`, tt), about 6 and 4 codes of the own effect, against under 1 uV on the schematic. Each switch had one gate strap, on its driver's side, and the source and drain strips that crossed it were rf on some switches and baseband on others. The gate routes also crossed the rf bus of their own side only. In mixer I the gates of S1 and S4 then coupled 1.9 fF to their own rf net and 0.05 fF to the other, and those of S2 and S3 1.0 and 0.4 fF, which lets the blockers move the two pairs' gate voltages unequally. Every switch now has a strap on both sides, so the rf strips cross one and the baseband strips the other, and each rf net runs a second bus on the far side beyond the other net's, so every gate route crosses both. The pairs now differ by 0.2 fF, and the mid-scale IM2 is 3.6 uV on both paths (revision 3dad650). Each RF node carries 129 fF of wiring in place of 81 fF.
 
 **Substrate ring corners.** The ring's four sides were first separate tie cells that touched only at the corners, which the DRC deck refused as notches (Act.a, Act.b, pSD.a). The side ties now run the ring's full height.
 
@@ -121,4 +121,4 @@ reltol of 1e-4 took 10 min 34 s at tt for a gain 0.01 dB away, so the gain bench
 
 The `.ci/run` of revision aadaca0 in a fresh clone with an empty HOME took 27 min 0 s of wall time on the 8 cores of the second release's machine, and 149 CPU minutes (the shell's `times` for every process it waited for). The four gain transients run side by side and set most of it.
 
-The `.ci/run` of revision 6c7217b, the first with the drawn core, took 8 min 58 s of wall time (538 s) and 59 CPU minutes on the 8 cores of this release's machine, in a fresh clone with an empty HOME. That covers pytest, the layout with Magic's extraction, and both configurations side by side. On the same machine `signoff sim signoff/tarmix.toml gain --corner tt` on the extracted core took about 10 minutes of wall time alone.
+The `.ci/run` of revision 6c7217b, the first with the drawn core, took 8 min 58 s of wall time (538 s) and 59 CPU minutes on the 8 cores of this release's machine, in a fresh clone with an empty HOME. That covers pytest, the layout with Magic's extraction, and both configurations side by side. On the same machine `signoff sim signoff/tarmix.toml gain --corner tt` on the extracted core took under 10 minutes of wall time, with two other ngspice runs beside it.
