@@ -47,20 +47,9 @@ def bb_bus(name):
     return low, low + BB_WIDTH
 
 
-class Mirror:
-    """Rectangles drawn above the row's axis, or mirrored below it."""
-
-    def __init__(self, cell, side):
-        self.cell, self.side = cell, side
-
-    def rect(self, layer, x1, y1, x2, y2):
-        kit.rect(self.cell, layer, x1, self.side * y1, x2, self.side * y2)
-
-    def via(self, x1, y1, x2, y2, bottom, top):
-        kit.via(self.cell, x1, self.side * y1, x2, self.side * y2, bottom, top)
-
-    def cuts(self, layer, x1, y1, x2, y2):
-        kit.cuts(self.cell, layer, x1, self.side * y1, x2, self.side * y2)
+def side_frame(cell, side):
+    """A frame drawing above the row's axis, or mirrored below it."""
+    return kit.Frame(cell, kit.db.DCplxTrans(1.0, 0.0, side < 0, 0.0, 0.0))
 
 
 def switch(cell, name, strap_side):
@@ -75,13 +64,13 @@ def switch(cell, name, strap_side):
     # with one strap, the strips that crossed it were rf on some switches and baseband on others,
     # and the unequal gate coupling gave an im2 offset of several trim codes
     for side in (1, -1):
-        strap = Mirror(cell, side)
+        strap = side_frame(cell, side)
         strap.rect("gatpoly", centre - 4.91, 1.13, centre + 4.91, 1.68)
         strap.cuts("cont", centre - 4.91, 1.18, centre + 4.91, 1.68)
         strap.rect("metal1", centre - 4.95, 1.22, centre + 4.95, 1.68)
 
     # the driven strap runs out into the gap where the driver's route lands
-    strap = Mirror(cell, strap_side)
+    strap = side_frame(cell, strap_side)
     route = gate_route_x(name)
     strap.rect("metal1", min(centre - 4.95, route - 0.5), 1.22, max(centre + 4.95, route + 0.5), 1.68)
     strap.via(route - 0.5, 1.22, route + 0.5, 1.68, "metal1", "metal2")
@@ -95,7 +84,7 @@ def switch(cell, name, strap_side):
         side = rf_side if strip % 2 else -rf_side
         net = rf_net if strip % 2 else bb_net
         bus = RF_BUS if net.startswith("rf") else bb_bus(net)
-        lane = Mirror(cell, side)
+        lane = side_frame(cell, side)
         lane.via(x - 0.155, 0.1, x + 0.155, 0.95, "metal1", "metal2")
         lane.rect("metal2", x - 0.155, 0.1, x + 0.155, bus[1])
         lane.via(x - 0.155, bus[0], x + 0.155, bus[1], "metal2", "metal3")
@@ -162,18 +151,18 @@ def buses(cell, rf_end):
     above the row and the other net below it.
     """
     for side, near, far in ((1, "rf_p", "rf_n"), (-1, "rf_n", "rf_p")):
-        lane = Mirror(cell, side)
+        lane = side_frame(cell, side)
         lane.via(rf_end, RF_BUS[0], RING_X + 1.0, RF_BUS[1], "metal3", "metal4")
         x = rf_joiner_x(far)
         lane.via(x - 0.5, RF_FAR[0], RING_X + 1.0, RF_FAR[1], "metal3", "metal4")
         lane.via(x - 0.5, RF_FAR[0], x + 0.5, RF_FAR[1], "metal2", "metal3")
-        Mirror(cell, -side).via(x - 0.5, RF_BUS[0], x + 0.5, RF_BUS[1], "metal2", "metal3")
+        side_frame(cell, -side).via(x - 0.5, RF_BUS[0], x + 0.5, RF_BUS[1], "metal2", "metal3")
         lane.rect("metal2", x - 0.5, -RF_BUS[1], x + 0.5, RF_FAR[1])
     for name in BB_BUSES:
         x = joiner_x(name)
         low, high = bb_bus(name)
         for side in (1, -1):
-            lane = Mirror(cell, side)
+            lane = side_frame(cell, side)
             lane.rect("metal3", min(x, -RING_X - 1.0), low, max(x, RING_X + 1.0), high)
             lane.via(x - 0.5, low, x + 0.5, high, "metal2", "metal3")
         kit.rect(cell, "metal2", x - 0.5, -high, x + 0.5, high)
@@ -223,7 +212,7 @@ def drivers(cell):
         trans = driver_trans(entry)
         cell.insert(kit.db.DCellInstArray(driver.cell_index(), trans))
         side = entry["side"]
-        lane = Mirror(cell, side)
+        lane = side_frame(cell, side)
         for pin in ("gate_p", "gate_n"):
             box = trans * kit.db.DBox(*pins[pin][1:])
             x = gate_route_x(entry[pin])
@@ -241,7 +230,7 @@ def drivers(cell):
 def rails(cell):
     right = max(slot_x(entry["slot"]) for entry in DRIVERS.values()) + 27.0
     for side in (1, -1):
-        lane = Mirror(cell, side)
+        lane = side_frame(cell, side)
         for net in RAILS[side]:
             low, high = rail_span(side, net)
             left = riser_x(net) - 0.5 if net in RISERS else -RING_X
@@ -263,8 +252,7 @@ def substrate_strap(cell):
 
 def ports(cell):
     for side, net in ((1, "rf_p"), (-1, "rf_n")):
-        kit.label(cell, "metal3", net, RF_END, side * RF_BUS[0] if side > 0 else side * RF_BUS[1],
-                  RF_END + 1.0, side * RF_BUS[1] if side > 0 else side * RF_BUS[0])
+        side_frame(cell, side).label("metal3", net, RF_END, RF_BUS[0], RF_END + 1.0, RF_BUS[1])
     for name in BB_BUSES:
         x = joiner_x(name)
         kit.label(cell, "metal2", "bb_" + name, x - 0.5, -0.5, x + 0.5, 0.5)
@@ -273,8 +261,7 @@ def ports(cell):
             if side < 0 and net in RISERS:
                 continue
             low, high = rail_span(side, net)
-            y1, y2 = sorted((side * low, side * high))
-            kit.label(cell, "metal4", net, -RING_X, y1, -RING_X + 1.0, y2)
+            side_frame(cell, side).label("metal4", net, -RING_X, low, -RING_X + 1.0, high)
 
 
 def draw(layout):

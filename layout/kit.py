@@ -82,6 +82,42 @@ def via(cell, x1, y1, x2, y2, bottom, top):
         cuts(cell, VIA_BETWEEN[METALS[index], METALS[index + 1]], x1, y1, x2, y2)
 
 
+class Frame:
+    """Draws in local coordinates through a transformation of the cell."""
+
+    def __init__(self, cell, trans=None):
+        self.cell = cell
+        self.trans = trans or db.DCplxTrans()
+
+    def moved(self, x, y, flip=False):
+        return Frame(self.cell, self.trans * db.DCplxTrans(1.0, 0.0, flip, x, y))
+
+    def box(self, x1, y1, x2, y2):
+        return self.trans * db.DBox(x1, y1, x2, y2)
+
+    def rect(self, name, x1, y1, x2, y2):
+        box = self.box(x1, y1, x2, y2)
+        rect(self.cell, name, box.left, box.bottom, box.right, box.top)
+
+    def cuts(self, name, x1, y1, x2, y2):
+        box = self.box(x1, y1, x2, y2)
+        cuts(self.cell, name, box.left, box.bottom, box.right, box.top)
+
+    def via(self, x1, y1, x2, y2, bottom, top):
+        box = self.box(x1, y1, x2, y2)
+        via(self.cell, box.left, box.bottom, box.right, box.top, bottom, top)
+
+    def label(self, metal, text, x1, y1, x2, y2):
+        box = self.box(x1, y1, x2, y2)
+        label(self.cell, metal, text, box.left, box.bottom, box.right, box.top)
+
+    def place(self, child):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), self.trans))
+
+    def local_y(self, y):
+        return (self.trans.inverted() * db.DPoint(0, y)).y
+
+
 def label(cell, metal, text, x1, y1, x2, y2):
     """A port: pin shape and text on the metal, in the top cell."""
     layout = cell.layout()

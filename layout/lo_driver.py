@@ -23,38 +23,6 @@ CAP_Y = 4.0
 STUB_X = {"vg_p": -16.25, "vdd": -9.0, "lo": -6.5, "vss": -3.0, "frz_up": 5.0, "frz_dn": 8.5, "vg_n": 16.25}
 
 
-class Frame:
-    """Draws in local coordinates through a transformation of the cell."""
-
-    def __init__(self, cell, trans=None):
-        self.cell = cell
-        self.trans = trans or db.DCplxTrans()
-
-    def moved(self, x, y, flip=False):
-        return Frame(self.cell, self.trans * db.DCplxTrans(1.0, 0.0, flip, x, y))
-
-    def box(self, x1, y1, x2, y2):
-        return self.trans * db.DBox(x1, y1, x2, y2)
-
-    def rect(self, name, x1, y1, x2, y2):
-        box = self.box(x1, y1, x2, y2)
-        kit.rect(self.cell, name, box.left, box.bottom, box.right, box.top)
-
-    def cuts(self, name, x1, y1, x2, y2):
-        box = self.box(x1, y1, x2, y2)
-        kit.cuts(self.cell, name, box.left, box.bottom, box.right, box.top)
-
-    def via(self, x1, y1, x2, y2, bottom, top):
-        box = self.box(x1, y1, x2, y2)
-        kit.via(self.cell, box.left, box.bottom, box.right, box.top, bottom, top)
-
-    def place(self, child):
-        self.cell.insert(db.DCellInstArray(child.cell_index(), self.trans))
-
-    def local_y(self, y):
-        return (self.trans.inverted() * db.DPoint(0, y)).y
-
-
 def pad(frame, x, y, bottom, top, half=0.155):
     frame.via(x - half, y - half, x + half, y + half, bottom, top)
 
@@ -100,7 +68,7 @@ def mos(frame, kind, w, ng, x, y, rail, flip=False):
 
 def side(cell, mirror):
     """One gate's cap, bias resistor and freeze pulls; the left side is the mirror of the right."""
-    frame = Frame(cell, db.DCplxTrans(1.0, 180.0, True, 0.0, 0.0) if mirror else None)
+    frame = kit.Frame(cell, db.DCplxTrans(1.0, 180.0, True, 0.0, 0.0) if mirror else None)
     layout = cell.layout()
 
     # coupling cap
@@ -145,7 +113,7 @@ def side(cell, mirror):
 
 def draw(layout):
     cell = layout.create_cell("lo_driver")
-    frame = Frame(cell)
+    frame = kit.Frame(cell)
 
     side(cell, mirror=False)
     side(cell, mirror=True)
