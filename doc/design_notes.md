@@ -50,7 +50,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Conversion gain of the noise deck.** Referred through the current that the rf side drives into the frozen mixer, the deck's conversion gain is 33.6 dB against 35.1 dB from the transient (noise and gain, tt). The frozen switches have VGS of 0.76 V against a running peak near 1.06 V, so their on-resistance is about twice the running value, and the frozen mixer presents 113 ohm differential. The short-circuit current of the rf side gives 37.0 dB, an upper bound. The estimate uses the lower gain, so it errs high. At ss_hot and ss_cold the frozen gate is only about 0.17 V above threshold, the frozen mixer presents 230 to 280 ohm, and the deck's gain reads 3.5 and 5.1 dB below the transient's, which puts the estimate at 6.5 and 6.1 dB against 2.9 to 3.6 dB at the fast and typical corners. A better referral needs the running switch current, which a frozen deck does not have.
 
-**ngspice control language.** `alter` does not expand `$&` references, and `let` sees only the current plot. The first dcop run therefore never asserted freeze and read 0.2 V on the frozen gates. Values now pass between runs as variables, and `alter` takes a vector of the current plot. Vectors named a, b, c or d also shadow nodes of those names in `v()`, so the Tian terms are named ta to td.
+**ngspice control language.** `alter` does not expand `$&` references, and `let` sees only the current plot. The first dcop run therefore never asserted freeze and read 0.2 V on the frozen gates. Values now pass between runs as variables, and `alter` takes a vector of the current plot. Vectors named a, b, c or d also shadow nodes of those names in `v()`, so the Tian terms are named ta to td. Corner parameters such as `{vdd}` are not expanded inside `.control`, which voided the first run of `core_block`, so it takes the supply from the average of v(vdd_lo).
 
 **No-tone window during start-up.** The gain bench took its no-tone output 50 to 100 LO periods after the LO started, while the coupling capacitors and the TIA were still settling. On the symmetric schematic that output is near zero at any time, so the error did not show. A run at ss_cold with trim codes 31 on I and 0 on Q, so that the offset is not zero by symmetry, and with the tone off for 1.2 us showed the no-tone average within 40 uV (0.1% of the tone's output) of its value at 1.2 us from 300 periods on. The no-tone window is now 300 to 350 periods, the tone starts at 350 and settles for 600 periods, and its window is 950 to 1050 periods. A 10 ps step in place of 5 ps saved a third of the CPU time but read the gain 0.12 dB low at ss_cold, so the step stays at 5 ps.
 
