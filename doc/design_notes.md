@@ -121,4 +121,4 @@ reltol of 1e-4 took 10 min 34 s at tt for a gain 0.01 dB away, so the gain bench
 
 The `.ci/run` of revision aadaca0 in a fresh clone with an empty HOME took 27 min 0 s of wall time on the 8 cores of the second release's machine, and 149 CPU minutes (the shell's `times` for every process it waited for). The four gain transients run side by side and set most of it.
 
-The `.ci/run` of revision 6c7217b, the first with the drawn core, took 8 min 58 s of wall time (538 s) and 59 CPU minutes on the 8 cores of this release's machine, in a fresh clone with an empty HOME. That covers pytest, the layout with Magic's extraction, and both configurations side by side. On the same machine `signoff sim signoff/tarmix.toml gain --corner tt` on the extracted core took under 10 minutes of wall time, with two other ngspice runs beside it.
+The `.ci/run` of revision 6c7217b, the first with the drawn core, took 8 min 58 s of wall time (538 s) and 59 CPU minutes on the 8 cores of this release's machine, in a fresh clone with an empty HOME. That covers pytest, the layout with Magic's extraction, and both configurations side by side. On the same machine `signoff sim signoff/tarmix.toml gain --corner tt` on the extracted core took under 10 minutes of wall time, with two other ngspice runs beside it. The `.ci/run` of revision 23f72b8, whose drawing code was reorganised with the same geometry, gave the same figures in 10 min 49 s of wall time (649 s) and 70 CPU minutes on the same machine.
