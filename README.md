@@ -63,9 +63,48 @@ The drawn core has its own sign-off, `signoff/core.toml`, on the core alone from
 
 The trim DACs' cross effect on the other path's IM2 is 0.095 of their own effect at tt on the extracted core, against 0.24 on the schematic and 1.65 in the first release (`make trim_coupling`, recorded in `doc/trim_coupling.md`). The drawn core adds an IM2 of 3.6 uV per path at mid-scale, about 1.4 codes of trim.
 
-The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`). Rows of the specification for the model, the trim search and its logic are not built yet.
+The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`). Rows of the specification for the model and the trim search are not built yet.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
+
+## Trim search logic
+
+The trim codes are found on the tester by `trim_search` (`rtl/trim_search.sv`), a successive-approximation search clocked by the baseband ADC's sample clock of 61.44 MHz. The tester applies a CW blocker 190 MHz below the channel, switched on and off by a square envelope, and the IM2 of each path then moves its baseband output in step with the envelope. For each bit from the MSB down, the logic sets the trial bit, skips `settle_count` samples while the output settles, and adds `sample_count` samples, each taken positive while the blocker is on and negative while it is off. With RISING at 1, a positive sum means that the code is too high, and the trial bit is cleared. Otherwise it is kept. The search ends within one code of the zero of the IM2 when the noise of the sum is small against the IM2 of one code. Both paths share the sequencer and have a sum register each, so a start can search I, Q or both.
+
+| port | direction | bits | description |
+|---|---|---|---|
+| clk | input | 1 | baseband ADC sample clock, 61.44 MHz |
+| rst_n | input | 1 | asynchronous reset, active low |
+| start | input | 1 | one-clock pulse that starts a search of the paths selected by paths |
+| paths | input | 2 | bit 0 selects path I and bit 1 path Q, read with start |
+| sample_count | input | 21 | samples added in each step, 1 to 2^20 |
+| settle_count | input | 13 | samples skipped after each trial code, 0 to 2^12 |
+| sample_valid | input | 1 | sample_i and sample_q hold a new sample in this clock |
+| sample_i, sample_q | input | 12 | ADC samples, two's complement, full scale 0.4 V differential |
+| envelope | input | 1 | high while the blocker is on |
+| load | input | 1 | one-clock pulse that puts load_i and load_q on the trim pins |
+| load_i, load_q | input | 5 | codes to load, such as codes kept in fuses and restored at power-up |
+| trim_i, trim_q | output | 5 | trim codes to the DACs, offset binary |
+| busy | output | 1 | a search is running |
+| done | output | 1 | the last search has ended, until the next start or load |
+
+The parameter RISING is 1 when the sum rises with the code, and 0 when it falls. sample_count and settle_count must be held while busy is high, and sample_count should be a whole number of envelope periods so that the output offset cancels from the sum.
+
+| event | trim_i, trim_q | busy | done |
+|---|---|---|---|
+| rst_n low, at once | 16, 16 | 0 | 0 |
+| start with paths not 0 | each selected path 16, its first trial | 1 | 0 |
+| search ends | the searched codes | 0 | 1 |
+| load | load_i, load_q | 0 | 0 |
+| start with paths 0 | codes from before any running search | 0 | 0 |
+
+A start while busy abandons the running search and begins a new one. A path that the new start does not select gets back the code it had before the abandoned search. A load while busy also abandons the search, and a load takes priority over a start in the same clock. With sample_valid high in every clock, a search takes 5 x (settle_count + sample_count + 3) clocks from the edge that samples start to the edge that raises done, 328,975 clocks (5.35 ms) with the tester's defaults.
+
+The tester's defaults are kept in `tarmix/tester.py`: blocker at -20 dBm at the pin, envelope period 1024 samples, 65,536 samples and a settling of 256 samples per step, and 100 uV rms of output noise. The error of a decision is 2 x noise / (IM2 of one code x sqrt(sample_count)) codes rms, 0.06 codes with these figures and 12.8 uV of IM2 a code.
+
+When both paths are searched at once, each path's early decisions are made while the other path's trial code is still far from its zero, so the cross effect moves the zero that they see. With a cross effect of 0.25 of the own effect and zeros at 16.5 (I) and 3.5 (Q), I ended 1.5 codes from its zero. Searches of one path at a time in the order I, Q, I, Q reached both zeros within one code on the same map.
+
+`signoff sim signoff/tarmix.toml logic` runs the bench `logic` (`python3 -m tarmix.logic`). It runs the self-checking cocotb testbench `tests/logic/trim_bench.py` around linear IM2 maps through the tester model, once for each value of RISING, with its cases in `tests/cases/logic/`. It also runs the reset test `tests/logic/reset_tb.sv`, which resets the logic with every input unknown and counts the output bits that are X or Z afterwards. Both rows are met: logic.failures is 0 of 16 cases, and logic.unknown_outputs is 0. The planted fault `tests/faults/logic_correlation_sign.patch` inverts the sign of the envelope and fails 15 of the 16 cases, all but the one without a search (`stop`). `tarmix/search.py` gives the same search as a Python call, `run_search(im2_map, settings, workdir, paths)`, for the trim bench.
 
 ## Use
 
@@ -80,16 +119,17 @@ Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 | `make test` | runs what CI runs: the Python tests, the layout, then `signoff run` on every configuration in `signoff/`, side by side |
 | `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with the extracted core and each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs, side by side) |
 
-ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Python 3 with pytest, and a Python named by `$PYTHON_EXE` that has the klayout module are needed. `.ci/run` installs pytest.
+ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Icarus Verilog, Python 3 with pytest, numpy and cocotb 2, and a Python named by `$PYTHON_EXE` that has the klayout module are needed. `.ci/run` installs pytest, scipy (with numpy) and cocotb.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the levels above (`core`, `tarmix`) |
+| `rtl/` | the trim search logic in SystemVerilog |
 | `layout/` | the drawing scripts of the core (`core.py`) and its LO driver (`lo_driver.py`), the configuration that gives Magic's own extraction, and the script of the layout plot |
 | `benches/` | ngspice decks, one per figure group, and in `benches/records/` the decks of recorded make targets |
-| `tarmix/` | Python code: the noise combination, the trim sensitivity record, and the joining of the extracted core's fingers |
-| `tests/` | pytest tests, and the planted fault patches in `tests/faults/` |
+| `tarmix/` | Python code: the noise combination, the trim sensitivity record, the joining of the extracted core's fingers, the IM2 map, the production tester's model, and the runners of the trim search and the logic bench |
+| `tests/` | pytest tests, the logic testbench and reset test in `tests/logic/` with their cases in `tests/cases/logic/`, and the planted fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the receiver (`tarmix.toml`) and of the drawn core (`core.toml`), the copy of the locked limits, and the pending list |
 | `doc/` | design review table, design notes, the trim coupling record and the plot of the core's layout (`core_layout.png`, written by `make layout_plot`) |
