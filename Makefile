@@ -1,8 +1,9 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+FLOW_GDS := build/flow/results/ihp-sg13g2/trim_search/base/6_final.gds
 RECEIVER_BENCHES := gain dcop s11 noise tia_loop buffer_loop startup tia_restart
 DESIGN_BENCHES := lnta_block
 
-.PHONY: all typical test pytest signoff trim_coupling gds layout layout_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
+.PHONY: all typical test pytest signoff trim_coupling gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
 
 all: typical
 
@@ -43,3 +44,10 @@ layout: gds
 
 layout_plot: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# trim search logic through the kit's openroad flow, into build/flow
+flow:
+	flow/run.sh
+
+flow_plot:
+	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) doc/trim_logic_layout.png 540 540

@@ -78,18 +78,21 @@ Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 | `make layout` | draws the core into `build/layout/core.gds` (`make gds` alone), extracts it with Magic through `signoff extract`, and joins each transistor's fingers into `build/layout/core.pex.spice`, the netlist that the benches simulate |
 | `make layout_plot` | writes `doc/core_layout.png` from the drawn core |
 | `make test` | runs what CI runs: the Python tests, the layout, then `signoff run` on every configuration in `signoff/`, side by side |
+| `make flow` | takes the trim search logic (`rtl/trim_search.sv`) through the kit's OpenROAD flow into `build/flow/` on two cores, from a clean start |
+| `make flow_plot` | writes `doc/trim_logic_layout.png` from the routed trim search logic of the last `make flow` |
 | `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with the extracted core and each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs, side by side) |
 
-ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Python 3 with pytest, and a Python named by `$PYTHON_EXE` that has the klayout module are needed. `.ci/run` installs pytest.
+ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Python 3 with pytest, and a Python named by `$PYTHON_EXE` that has the klayout module are needed. The trim search logic also needs OpenROAD, Yosys with its slang plugin, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`. `.ci/run` installs pytest.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the levels above (`core`, `tarmix`) |
-| `layout/` | the drawing scripts of the core (`core.py`) and its LO driver (`lo_driver.py`), the configuration that gives Magic's own extraction, and the script of the layout plot |
+| `layout/` | the drawing scripts of the core (`core.py`) and its LO driver (`lo_driver.py`), the configuration that gives Magic's own extraction, and the script of the layout plots |
+| `flow/` | the OpenROAD flow of the trim search logic: its configuration, constraints, clock tree step, track and routing settings, and the scripts that time the routed design at one Liberty corner and check its routing |
 | `benches/` | ngspice decks, one per figure group, and in `benches/records/` the decks of recorded make targets |
-| `tarmix/` | Python code: the noise combination, the trim sensitivity record, and the joining of the extracted core's fingers |
-| `tests/` | pytest tests, and the planted fault patches in `tests/faults/` |
+| `tarmix/` | Python code: the noise combination, the trim sensitivity record, the joining of the extracted core's fingers, and the runner of the flow bench |
+| `tests/` | pytest tests, their report excerpts in `tests/cases/`, and the planted fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the receiver (`tarmix.toml`) and of the drawn core (`core.toml`), the copy of the locked limits, and the pending list |
 | `doc/` | design review table, design notes, the trim coupling record and the plot of the core's layout (`core_layout.png`, written by `make layout_plot`) |
