@@ -1,8 +1,6 @@
 tarmix conversion gain, power
-.include $ROOT/cells/core.spice
-.include $ROOT/cells/tarmix.spice
-
-.param flo=2.14g tlo={1/flo} tedge=25p emf=2m
+.param flo=2.14g emf=2m
+.include $ROOT/benches/common/lo_running.sp
 
 * windows in lo periods, kept equal to those in the control block
 * the no-tone window opens 300 periods after the lo starts, because the offset that the lo brings settles with the tia pole.
@@ -18,16 +16,6 @@ vbb vdd_bb 0 {vdd}
 * rf source, turned on at ton
 vsrc src 0 dc 0 sin(0 {emf} {flo} {ton})
 rsrc src rf_in 50
-
-* four-phase lo through 50 ohm
-vlo0 lo0 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo1 lo1 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo2 lo2 0 pulse(0 {vdd} {tlo/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo3 lo3 0 pulse(0 {vdd} {3*tlo/4} {tedge} {tedge} {tlo/4-tedge} {tlo})
-rlo0 lo0 lo_0 50
-rlo1 lo1 lo_90 50
-rlo2 lo2 lo_180 50
-rlo3 lo3 lo_270 50
 
 * trim at mid-scale, freeze off
 vhi hi 0 {vdd}

@@ -1,0 +1,512 @@
+"""Behavioural model of the receiver: gain, baseband pole, IM3 and IM2.
+
+The mixer is a linear periodically time-varying network. Its eight switches
+are conductances that follow their gate waveforms, and the LNTA and the two
+TIAs are linear multi-ports taken from AC runs of the receiver with the LO
+static (Khatri, Interference Mitigation Techniques for SAW-less CDMA
+Receivers, chapter 4, for the current-driven passive mixer and its
+translated load). The network is solved in the frequency domain on a 5 MHz
+grid, one set of LO sidebands per base offset.
+
+Distortion is found by harmonic balance. Every nonlinear device adds the
+part of its quasi-static current that its small-signal model leaves out:
+
+    r = f(x0 + x) - f(x0) - f'(x0) x
+
+from DC sweeps at the same corner: the LNTA drain current against its
+gate-source and drain voltages (the power series of the transconductor
+into the mixer's translated load), each switch's channel current against its
+gate, drain and source voltages, the TIA input pairs against both inputs and
+the TIA output stages against their gate and output. The residual currents
+are injected where the AC runs placed their test sources, and the solution
+is iterated to a fixed point. Products are read at the outputs, and
+intercepts are extrapolated from levels where their slope is shown.
+"""
+
+import os
+
+import numpy as np
+from scipy.interpolate import RectBivariateSpline
+
+from tarmix import spice
+from tarmix.im2 import LinearIm2
+
+F_LO = 2.14e9
+F_GRID = 5e6
+LO_BINS = 428
+SIDEBANDS = 10
+TOP_BIN = LO_BINS * SIDEBANDS + LO_BINS // 2
+N_TIME = 16384
+SOURCE_OHMS = 50.0
+
+PORTS = ("rf_p", "rf_n", "bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n")
+INJECTIONS = ("lna", "i_d1_p", "i_d1_n", "i_o2_p", "i_o2_n", "q_d1_p", "q_d1_n", "q_o2_p", "q_o2_n")
+OBSERVED = ("lna_vgs", "lna_vdr", "out_i", "out_q",
+            "v(xtop.xtia_i.d1_p)", "v(xtop.xtia_i.d1_n)", "v(xtop.xtia_i.o2_p)", "v(xtop.xtia_i.o2_n)",
+            "v(xtop.xtia_q.d1_p)", "v(xtop.xtia_q.d1_n)", "v(xtop.xtia_q.o2_p)", "v(xtop.xtia_q.o2_n)")
+# switch: rf port, baseband port, dac half (p feeds s1 and s4)
+SWITCHES = {
+    "i1": ("rf_p", "bb_i_p", "ip"), "i2": ("rf_n", "bb_i_n", "in"),
+    "i3": ("rf_p", "bb_i_n", "in"), "i4": ("rf_n", "bb_i_p", "ip"),
+    "q1": ("rf_p", "bb_q_p", "qp"), "q2": ("rf_n", "bb_q_n", "qn"),
+    "q3": ("rf_p", "bb_q_n", "qn"), "q4": ("rf_n", "bb_q_p", "qp"),
+}
+GROUPS = ("lnta", "switches", "tia_pairs", "tia_outputs")
+TIA_NODES = ("in_p", "in_n", "d1_p", "d1_n", "o2_p", "o2_n")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def dbm(emf):
+    """Available power of a 50-ohm source of this EMF amplitude, in dBm."""
+    return 10.0 * np.log10(emf ** 2 / (8.0 * SOURCE_OHMS) / 1e-3)
+
+
+def emf_of(power_dbm):
+    return np.sqrt(8.0 * SOURCE_OHMS * 1e-3 * 10.0 ** (power_dbm / 10.0))
+
+
+def grid_bin(frequency):
+    value = frequency / F_GRID
+    if abs(value - round(value)) > 1e-6:
+        raise ModelError(f"{frequency:g} Hz is not on the 5 MHz grid")
+    return int(round(value))
+
+
+# block runs
+
+class BlockRuns:
+    """Everything the model takes from simulation at one corner and seed."""
+
+    OP_NAMES = ["vcm", "v_lna_gate", "v_lna_drain", "offset_i", "offset_q"] + [f"v_{tia}_{node}" for tia in "iq" for node in TIA_NODES]
+
+    def __init__(self, corner, folder):
+        self.corner, self.folder = corner, folder
+        os.makedirs(folder, exist_ok=True)
+
+    def run(self, code_i=16, code_q=16):
+        """Op, DC, AC and transient block runs, in this order."""
+        params = {"code_i": code_i, "code_q": code_q}
+        text = spice.run("benches/model/op.sp", self.folder, self.corner, params, name="op")
+        self.op = spice.values(text, self.OP_NAMES)
+        dac = spice.values(text, [f"vg_{half}_{code}" for half in ("ip", "in", "qp", "qn") for code in range(32)])
+        self.dac = {half: np.array([dac[f"vg_{half}_{code}"] for code in range(32)]) for half in ("ip", "in", "qp", "qn")}
+        params.update({name: self.op[name] for name in self.OP_NAMES if name.startswith("v_")})
+        params.update({"v_chan": self.op["vcm"], "ac_points": TOP_BIN, "ac_top": TOP_BIN * F_GRID, "flo": F_LO})
+        for deck in ("switch", "lnta", "tia", "ac", "gate"):
+            spice.run(f"benches/model/{deck}.sp", self.folder, self.corner, params, name=deck)
+        return self
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+
+# nonlinear devices
+
+class Residual2d:
+    """Current against two voltages on a grid, less its value and slope at the operating point."""
+
+    def __init__(self, x, y, current, x0, y0):
+        xs, ys = np.unique(x), np.unique(y)
+        if len(xs) * len(ys) != len(current):
+            raise ModelError("a DC sweep does not fill its grid")
+        order = np.lexsort((y, x))
+        grid = current[order].reshape(len(xs), len(ys))
+        self.spline = RectBivariateSpline(xs, ys, grid, kx=3, ky=3)
+        self.x0, self.y0 = x0, y0
+        self.f0 = self.spline.ev(x0, y0)
+        self.fx = self.spline.ev(x0, y0, dx=1)
+        self.fy = self.spline.ev(x0, y0, dy=1)
+        self.bounds = (xs[0], xs[-1], ys[0], ys[-1])
+
+    def __call__(self, dx, dy):
+        x, y = self.x0 + dx, self.y0 + dy
+        low_x, high_x, low_y, high_y = self.bounds
+        if x.min() < low_x or x.max() > high_x or y.min() < low_y or y.max() > high_y:
+            raise ModelError("a signal left the range of its DC sweep")
+        return self.spline.ev(x, y) - self.f0 - self.fx * dx - self.fy * dy
+
+
+class ResidualPoly:
+    """Current against two scattered voltages, a polynomial fit, less value and slope."""
+
+    def __init__(self, x, y, current, x0, y0, order=7):
+        self.x0, self.y0 = x0, y0
+        self.sx, self.sy = np.ptp(x) / 2, np.ptp(y) / 2
+        self.terms = [(a, b) for a in range(order + 1) for b in range(order + 1 - a)]
+        u, v = (x - x0) / self.sx, (y - y0) / self.sy
+        basis = np.stack([u ** a * v ** b for a, b in self.terms], axis=1)
+        self.coef, *_ = np.linalg.lstsq(basis, current, rcond=None)
+        fit = basis @ self.coef
+        self.fit_error = np.max(np.abs(fit - current)) / np.max(np.abs(current))
+        self.range = (x.min(), x.max(), y.min(), y.max())
+
+    def __call__(self, dx, dy):
+        x, y = self.x0 + dx, self.y0 + dy
+        if x.min() < self.range[0] or x.max() > self.range[1] or y.min() < self.range[2] or y.max() > self.range[3]:
+            raise ModelError("the LNTA's signal left the range of its DC sweep")
+        u, v = dx / self.sx, dy / self.sy
+        total = np.zeros_like(u)
+        for (a, b), c in zip(self.terms, self.coef):
+            if a + b >= 2:
+                total = total + c * u ** a * v ** b
+        return total
+
+
+class Switch:
+    """Channel current of one switch: i = t(vg, vd) - t(vg, vs), t from a sweep at a fixed source."""
+
+    def __init__(self, table, v_ref):
+        self.table, self.v_ref = table, v_ref
+
+    def conductance(self, gate):
+        return self.table.ev(gate, self.v_ref, dy=1)
+
+    def current(self, gate, v_drain, v_source):
+        return self.table.ev(gate, v_drain) - self.table.ev(gate, v_source)
+
+
+# the network
+
+class Receiver:
+    """The model at one corner and seed, from its block runs."""
+
+    def __init__(self, runs):
+        self.runs = runs
+        self.vcm = runs.op["vcm"]
+        self._ac()
+        self._switches()
+        self._devices()
+        self._gates()
+
+    def _ac(self):
+        sources = ["vsrc"] + [f"vp_{port}" for port in PORTS] + [f"iinj_{name}" for name in INJECTIONS]
+        data = {}
+        for source in sources:
+            low = spice.complex_table(self.runs.path(f"ac_{source}_0.txt"))
+            grid = spice.complex_table(self.runs.path(f"ac_{source}_1.txt"))
+            if len(grid["frequency"]) < TOP_BIN or abs(grid["frequency"][0] - F_GRID) > 1:
+                raise ModelError(f"the AC grid of {source} is not 5 MHz to {TOP_BIN * F_GRID:g} Hz")
+            data[source] = {name: np.concatenate([low[name], grid[name][:TOP_BIN]]) for name in low if name != "frequency"}
+        bins = TOP_BIN + 1
+        currents = [f"i_{port}" for port in PORTS]
+        self.y = np.zeros((bins, 6, 6), complex)
+        self.n_emf = np.zeros((bins, 6), complex)
+        self.n_inj = np.zeros((bins, 6, len(INJECTIONS)), complex)
+        self.a = np.zeros((bins, len(OBSERVED), 6), complex)
+        self.b = np.zeros((bins, len(OBSERVED)), complex)
+        self.c = np.zeros((bins, len(OBSERVED), len(INJECTIONS)), complex)
+        for col, port in enumerate(PORTS):
+            for row, name in enumerate(currents):
+                self.y[:, row, col] = data[f"vp_{port}"][name]
+            for row, name in enumerate(OBSERVED):
+                self.a[:, row, col] = data[f"vp_{port}"][name]
+        for row, name in enumerate(currents):
+            self.n_emf[:, row] = data["vsrc"][name]
+            for col, injection in enumerate(INJECTIONS):
+                self.n_inj[:, row, col] = data[f"iinj_{injection}"][name]
+        for row, name in enumerate(OBSERVED):
+            self.b[:, row] = data["vsrc"][name]
+            for col, injection in enumerate(INJECTIONS):
+                self.c[:, row, col] = data[f"iinj_{injection}"][name]
+
+    def _switches(self):
+        data = spice.table(self.runs.path("switch_table.txt"), ["v-sweep", "v_drain", "i_sw"])
+        gates, drains = np.unique(data["v-sweep"]), np.unique(data["v_drain"])
+        if len(gates) * len(drains) != len(data["i_sw"]):
+            raise ModelError("the switch sweep does not fill its grid")
+        order = np.lexsort((data["v_drain"], data["v-sweep"]))
+        grid = data["i_sw"][order].reshape(len(gates), len(drains))
+        self.switch = Switch(RectBivariateSpline(gates, drains, grid, kx=3, ky=3), self.vcm)
+
+        # each switch's offset against s1 of mixer i, at the running on-level
+        self.curves = {}
+        for name, (rf, _, _) in SWITCHES.items():
+            curve = spice.table(self.runs.path(f"switch_{name}.txt"), ["v-sweep", f"i_{rf}"])
+            self.curves[name] = (curve["v-sweep"], curve[f"i_{rf}"] / 0.005)
+
+        # the split into terminal currents, checked with the source 0.1 V up
+        check = spice.table(self.runs.path("switch_check.txt"), ["v-sweep", "v_drain", "v_source", "i_sw"])
+        on = check["v-sweep"] > 0.9
+        predicted = self.switch.current(check["v-sweep"][on], check["v_drain"][on], check["v_source"][on])
+        self.split_error = np.max(np.abs(predicted - check["i_sw"][on])) / np.max(np.abs(check["i_sw"][on]))
+
+    def _devices(self):
+        op = self.runs.op
+        lnta = spice.table(self.runs.path("lnta_table.txt"), ["v-sweep", "v_gs", "v_drain", "i_drain"])
+        nearest = np.argmin(np.abs(lnta["v-sweep"] - op["v_lna_gate"]) + np.abs(lnta["v_drain"] - op["v_lna_drain"]))
+        self.lnta = ResidualPoly(lnta["v_gs"], lnta["v_drain"], lnta["i_drain"],
+                                 lnta["v_gs"][nearest], lnta["v_drain"][nearest])
+        self.pairs, self.outputs = {}, {}
+        for tia in "iq":
+            pair = spice.table(self.runs.path(f"tia_{tia}_pair.txt"), ["v_in_p", "v_in_n", "i_d1_p", "i_d1_n"])
+            for side in "pn":
+                self.pairs[f"{tia}_{side}"] = Residual2d(pair["v_in_p"], pair["v_in_n"], pair[f"i_d1_{side}"],
+                                                         op[f"v_{tia}_in_p"], op[f"v_{tia}_in_n"])
+                out = spice.table(self.runs.path(f"tia_{tia}_out_{side}.txt"), ["v_o2", "v_d1", "i_o2"])
+                self.outputs[f"{tia}_{side}"] = Residual2d(out["v_o2"], out["v_d1"], out["i_o2"],
+                                                           op[f"v_{tia}_o2_{side}"], op[f"v_{tia}_d1_{side}"])
+
+    def _gates(self):
+        data = spice.table(self.runs.path("gate.txt"), ["time"] + [f"v(xtop.xcore.gate_{name})" for name in SWITCHES])
+        period = 1.0 / F_LO
+        end = data["time"][-1]
+        if end - data["time"][0] < 2 * period:
+            raise ModelError("the gate run holds less than two LO periods")
+        self.period_phase = np.linspace(0.0, period, 512, endpoint=False)
+        start = end - period
+        times = start + np.mod(self.period_phase - start, period)
+        self.shapes = {}
+        for name in SWITCHES:
+            trace = data[f"v(xtop.xcore.gate_{name})"]
+            wave = np.interp(times, data["time"], trace)
+            earlier = np.interp(times - period, data["time"], trace)
+            # the mean still settles with rb and cc, so its drift over the period is taken out
+            drift = (wave.mean() - earlier.mean()) / period
+            self.shapes[name] = wave - wave.mean() - drift * (times - times.mean())
+        self.gate_high = max(np.percentile(self.vg_shape(name, 16, 16), 95) for name in SWITCHES)
+        reference = self.curves["i1"]
+        slope = np.interp(self.gate_high, reference[0], np.gradient(reference[1], reference[0]))
+        level = np.interp(self.gate_high, *reference)
+        self.offsets = {name: (np.interp(self.gate_high, *self.curves[name]) - level) / slope for name in SWITCHES}
+
+    def vg_shape(self, name, code_i, code_q, phase=None):
+        half = SWITCHES[name][2]
+        code = code_i if half[0] == "i" else code_q
+        shape = self.shapes[name]
+        if phase is not None:
+            shape = np.interp(np.mod(phase, 1.0 / F_LO), self.period_phase, shape, period=1.0 / F_LO)
+        return shape + self.runs.dac[half][code]
+
+    # linear algebra over bins
+
+    def _lti(self, m):
+        """Block data at signed grid bins m; negative frequencies are conjugates."""
+        index = np.abs(m)
+        if index.max() > TOP_BIN:
+            raise ModelError("a bin lies above the AC grid")
+        flip = (m < 0)[:, None]
+
+        def pick(array):
+            chosen = array[index]
+            shape = (len(m),) + (1,) * (chosen.ndim - 1)
+            return np.where(flip.reshape(shape), np.conj(chosen), chosen)
+        return pick(self.y), pick(self.n_emf), pick(self.n_inj), pick(self.a), pick(self.b), pick(self.c)
+
+    def prepare(self, code_i, code_q):
+        """Factor the LPTV network for a pair of trim codes."""
+        sidebands = np.arange(-SIDEBANDS, SIDEBANDS + 1)
+        bases = np.arange(-(LO_BINS // 2), LO_BINS // 2)
+        self.bins = bases[:, None] + LO_BINS * sidebands[None, :]
+        flat = self.bins.ravel()
+        y, self.n_emf_b, self.n_inj_b, self.a_b, self.b_b, self.c_b = self._lti(flat)
+        nb, nk = self.bins.shape
+        size = 6 * nk
+        matrix = np.zeros((nb, size, size), complex)
+        y = y.reshape(nb, nk, 6, 6)
+        for k in range(nk):
+            for row in range(6):
+                matrix[:, row * nk + k, k::nk] = y[:, k, row, :]
+
+        # switches: conductance harmonics over one lo period
+        harmonics = {}
+        for name in SWITCHES:
+            g = self.switch.conductance(self.vg_shape(name, code_i, code_q) + self.offsets[name])
+            spectrum = np.fft.fft(g) / len(g)
+            coef = {q: spectrum[q % len(g)] for q in range(-2 * SIDEBANDS, 2 * SIDEBANDS + 1)}
+            harmonics[name] = coef
+        for name, (rf, bb, _) in SWITCHES.items():
+            d, s = PORTS.index(rf), PORTS.index(bb)
+            toeplitz = np.array([[harmonics[name][k - l] for l in range(nk)] for k in range(nk)])
+            for row, col, sign in ((d, d, 1), (d, s, -1), (s, d, -1), (s, s, 1)):
+                matrix[:, row * nk:(row + 1) * nk, col * nk:(col + 1) * nk] += sign * toeplitz[None]
+        self.inverse = np.linalg.inv(matrix)
+        self.codes = (code_i, code_q)
+
+        # time grid of one 200 ns period
+        self.time = np.arange(N_TIME) / (N_TIME * F_GRID)
+        self.gate_time = {name: self.vg_shape(name, code_i, code_q, self.time) + self.offsets[name] for name in SWITCHES}
+        self.g_time = {}
+        lo_phase = 2j * np.pi * F_LO * self.time
+        for name in SWITCHES:
+            self.g_time[name] = np.real(sum(c * np.exp(q * lo_phase) for q, c in harmonics[name].items()))
+
+    def _to_bins(self, series):
+        """Spectrum of time series (rows) on the solved bins, shape (rows, nb, nk)."""
+        spectrum = np.fft.fft(series, axis=-1) / N_TIME
+        return spectrum[..., self.bins % N_TIME]
+
+    def _to_time(self, values):
+        """Time series from values on the solved bins (rows, nb, nk)."""
+        spectrum = np.zeros(values.shape[:-2] + (N_TIME,), complex)
+        spectrum[..., self.bins % N_TIME] = values
+        return np.real(np.fft.ifft(spectrum, axis=-1) * N_TIME)
+
+    def solve(self, tones, groups=GROUPS, iterations=60, tolerance=1e-9):
+        """Harmonic balance for EMF tones {bin: complex amplitude of the e^{+j} part}.
+
+        Returns the outputs (out_i, out_q) as spectra on the solved bins.
+        """
+        nb, nk = self.bins.shape
+        emf = np.zeros((nb, nk), complex)
+        for m, amplitude in tones.items():
+            for sign, value in ((1, amplitude), (-1, np.conj(amplitude))):
+                hit = np.argwhere(self.bins == sign * m)
+                if len(hit) != 1:
+                    raise ModelError(f"tone bin {m} is not solved")
+                emf[tuple(hit[0])] += value
+        injections = np.zeros((len(INJECTIONS), N_TIME))
+        switch_residual = {name: np.zeros(N_TIME) for name in SWITCHES}
+        previous = None
+        for _ in range(iterations):
+            inj_bins = self._to_bins(injections)
+            rhs = -(self.n_emf_b.reshape(nb, nk, 6) * emf[..., None])
+            rhs -= np.einsum("bkpj,jbk->bkp", self.n_inj_b.reshape(nb, nk, 6, len(INJECTIONS)), inj_bins)
+            for name, (rf, bb, _) in SWITCHES.items():
+                if not np.any(switch_residual[name]):
+                    continue
+                r = self._to_bins(switch_residual[name][None])[0]
+                rhs[..., PORTS.index(rf)] -= r
+                rhs[..., PORTS.index(bb)] += r
+            vector = np.transpose(rhs, (0, 2, 1)).reshape(nb, 6 * nk)
+            ports = np.einsum("bij,bj->bi", self.inverse, vector).reshape(nb, 6, nk)
+            ports = np.transpose(ports, (0, 2, 1))
+            observed = (np.einsum("bkop,bkp->bko", self.a_b.reshape(nb, nk, len(OBSERVED), 6), ports)
+                        + self.b_b.reshape(nb, nk, len(OBSERVED)) * emf[..., None]
+                        + np.einsum("bkoj,jbk->bko", self.c_b.reshape(nb, nk, len(OBSERVED), len(INJECTIONS)), inj_bins))
+            outputs = observed[..., [OBSERVED.index("out_i"), OBSERVED.index("out_q")]]
+            if previous is not None:
+                change = np.max(np.abs(outputs - previous))
+                if change <= tolerance * max(np.max(np.abs(outputs)), 1e-30) or not groups:
+                    return outputs
+            previous = outputs
+            if not groups:
+                continue
+            v_time = self._to_time(np.transpose(ports, (2, 0, 1)))
+            o_time = self._to_time(np.transpose(observed, (2, 0, 1)))
+            injections, switch_residual = self._residuals(v_time, o_time, groups)
+        raise ModelError("harmonic balance did not settle")
+
+    def _residuals(self, v_time, o_time, groups):
+        injections = np.zeros((len(INJECTIONS), N_TIME))
+        switch_residual = {name: np.zeros(N_TIME) for name in SWITCHES}
+        port = {name: v_time[i] for i, name in enumerate(PORTS)}
+        obs = {name: o_time[i] for i, name in enumerate(OBSERVED)}
+        if "lnta" in groups:
+            injections[0] = self.lnta(obs["lna_vgs"], obs["lna_vdr"])
+        if "switches" in groups:
+            for name, (rf, bb, _) in SWITCHES.items():
+                full = self.switch.current(self.gate_time[name], self.vcm + port[rf], self.vcm + port[bb])
+                switch_residual[name] = full - self.g_time[name] * (port[rf] - port[bb])
+        for tia in "iq":
+            for side in "pn":
+                if "tia_pairs" in groups:
+                    injections[INJECTIONS.index(f"{tia}_d1_{side}")] = self.pairs[f"{tia}_{side}"](
+                        port[f"bb_{tia}_p"], port[f"bb_{tia}_n"])
+                if "tia_outputs" in groups:
+                    injections[INJECTIONS.index(f"{tia}_o2_{side}")] = self.outputs[f"{tia}_{side}"](
+                        obs[f"v(xtop.xtia_{tia}.o2_{side})"], obs[f"v(xtop.xtia_{tia}.d1_{side})"])
+        return injections, switch_residual
+
+    def output_at(self, outputs, m):
+        """Complex amplitude of the e^{+j} part of each output at signed bin m."""
+        hit = np.argwhere(self.bins == m)
+        if len(hit) != 1:
+            raise ModelError(f"bin {m} is not solved")
+        return outputs[tuple(hit[0])]
+
+
+# figures
+
+def tone(frequency, emf, phase=0.0):
+    return grid_bin(frequency), emf / 2.0 * np.exp(1j * phase)
+
+
+class Figures:
+    """The datasheet's figures of one Receiver, at a pair of trim codes."""
+
+    def __init__(self, receiver, code_i=16, code_q=16):
+        self.rx = receiver
+        receiver.prepare(code_i, code_q)
+
+    def gain_db(self):
+        """Settled I/Q magnitude for a tone at the LO frequency, from EMF/2, as the gain bench reads it."""
+        emf = 1e-3
+        m, amplitude = tone(F_LO, emf, phase=-np.pi / 2)
+        out = self.rx.solve({m: amplitude}, groups=())
+        dc = np.real(self.rx.output_at(out, 0))
+        return 20 * np.log10(np.hypot(*dc) / (emf / 2))
+
+    def inband_gain(self, offset=-5e6):
+        """Output amplitude per EMF/2 of each path for a tone offset from the LO."""
+        emf = 1e-3
+        m, amplitude = tone(F_LO + offset, emf)
+        out = self.rx.solve({m: amplitude}, groups=())
+        value = self.rx.output_at(out, grid_bin(offset))
+        return 2 * np.abs(value) / (emf / 2)
+
+    def pole_mhz(self):
+        """Offset at which the conversion gain of the worse path is 3 dB below its value at DC."""
+        reference = 10 ** (self.gain_db() / 20)
+        low, low_gain = 0.0, reference
+        for offset in np.arange(5e6, 1e9, 5e6):
+            gain = self.inband_gain(-offset).min()
+            if gain <= reference / np.sqrt(2):
+                if low == 0.0:
+                    # below the first grid point: one real pole through the DC gain
+                    return offset / np.sqrt((reference / gain) ** 2 - 1) / 1e6
+                drop = 20 * np.log10(reference / np.array([low_gain, gain])) - 3.0
+                return (low + (offset - low) * drop[0] / (drop[0] - drop[1])) / 1e6
+            low, low_gain = offset, gain
+        raise ModelError("the conversion gain does not fall 3 dB below 1 GHz")
+
+    def im3(self, power_dbm, groups=GROUPS, f1=-100e6, f2=-195e6):
+        """Input-referred IM3 (dBm) per path for two tones of power_dbm below the LO."""
+        emf = emf_of(power_dbm)
+        tones = dict([tone(F_LO + f1, emf), tone(F_LO + f2, emf)])
+        out = self.rx.solve(tones, groups=groups)
+        offset = 2 * f1 - f2
+        product = 2 * np.abs(self.rx.output_at(out, grid_bin(offset)))
+        gain = self.inband_gain(offset)
+        return dbm(2 * product / gain)
+
+    def im2(self, power_dbm, groups=GROUPS, f1=-190e6, f2=-195e6):
+        """Input-referred IM2 (dBm) per path for two tones of power_dbm below the LO."""
+        emf = emf_of(power_dbm)
+        tones = dict([tone(F_LO + f1, emf), tone(F_LO + f2, emf)])
+        out = self.rx.solve(tones, groups=groups)
+        offset = f1 - f2
+        product = 2 * np.abs(self.rx.output_at(out, grid_bin(offset)))
+        gain = self.inband_gain(-offset)
+        return dbm(2 * product / gain)
+
+    def dc_shift(self, power_dbm, f1=-190e6):
+        """DC shift (V) of each output for one CW blocker of power_dbm."""
+        m, amplitude = tone(F_LO + f1, emf_of(power_dbm))
+        out = self.rx.solve({m: amplitude})
+        return np.real(self.rx.output_at(out, 0))
+
+
+def intercept(power_dbm, product_dbm, order):
+    """Input intercept of an order-n product referred to the input."""
+    return power_dbm + (power_dbm - product_dbm) / (order - 1)
+
+
+def slope(powers, products):
+    """Least-squares slope of product against input power, dB per dB."""
+    powers, products = np.asarray(powers, float), np.asarray(products, float)
+    if len(powers) < 2 or not np.all(np.isfinite(products)):
+        raise ModelError("a slope needs two or more finite products")
+    return float(np.polyfit(powers, products, 1)[0])
+
+
+def im2_map(receiver, blocker_dbm=-20.0):
+    """Linearised IM2 of both paths against both codes, volts per mW of blocker."""
+    power_mw = 10 ** (blocker_dbm / 10)
+
+    def shift(code_i, code_q):
+        values = Figures(receiver, code_i, code_q).dc_shift(blocker_dbm)
+        return values[0] / power_mw, values[1] / power_mw
+    return LinearIm2.from_points(shift)

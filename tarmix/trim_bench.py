@@ -1,0 +1,84 @@
+"""IIP2 of one mismatch seed, trimmed as on the tester.
+
+The code is searched by the RTL around the model at the typical corner, in
+the order of the trim procedure, then held while IIP2 is computed at every
+corner of the specification with the same seed.
+"""
+
+import os
+import sys
+import tomllib
+
+from tarmix import model, search, spice
+from tarmix.tester import Settings
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "tarmix.limits.toml")
+
+# searches of path I, then Q, then each again, so that the other path's code is near its end value
+PROCEDURE = (1, 2, 1, 2)
+TWO_TONE_DBM = -30.0
+
+
+class TrimBenchError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as source:
+        table = tomllib.load(source)
+    found = table.get("corner", [])
+    if not any(corner.get("name") == "tt" for corner in found):
+        raise TrimBenchError("the limits name no typical corner tt")
+    return found
+
+
+def iip2(receiver, code_i, code_q):
+    """Worse path's IIP2 (dBm) for two tones 190 and 195 MHz below the channel."""
+    product = model.Figures(receiver, code_i, code_q).im2(TWO_TONE_DBM)
+    return min(model.intercept(TWO_TONE_DBM, value, 2) for value in product)
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    if corner.name != "tt" or corner.seed is None:
+        raise TrimBenchError("the search runs on one mismatch seed at the typical corner")
+    folder = os.environ["SIGNOFF_DIR"]
+
+    # search at typical
+    typical = model.Receiver(model.BlockRuns(corner, os.path.join(folder, "tt")).run())
+    settings = Settings(offset_i_v=typical.runs.op["offset_i"], offset_q_v=typical.runs.op["offset_q"],
+                        seed=corner.seed)
+    im2 = model.im2_map(typical, settings.blocker_dbm)
+    found = search.run_search(im2, settings, os.path.join(folder, "search"), paths=PROCEDURE, rising=True)
+    code_i, code_q = int(found["code_i"]), int(found["code_q"])
+    print(f"code_i = {code_i}")
+    print(f"code_q = {code_q}")
+    print(f"zero_i_code = {im2.zero_i:.3f}")
+    print(f"zero_q_code = {im2.zero_q:.3f}")
+    print(f"search_error_codes = {max(abs(code_i - im2.zero_i), abs(code_q - im2.zero_q)):.3f}")
+    print(f"own_i_uv_per_code = {1e6 * im2.own_i * 10 ** (settings.blocker_dbm / 10):.4f}")
+    print(f"own_q_uv_per_code = {1e6 * im2.own_q * 10 ** (settings.blocker_dbm / 10):.4f}")
+    print(f"coupling_ratio = {im2.coupling_ratio():.4f}")
+    print(f"search_clocks = {int(found['clocks'])}")
+
+    # figures at typical, trimmed and at mid-scale
+    held = {"tt": iip2(typical, code_i, code_q)}
+    print(f"iip2_dbm = {held['tt']:.3f}")
+    print(f"iip2_untrimmed_dbm = {iip2(typical, 16, 16):.3f}")
+
+    # the same code at every other corner
+    for other in corners():
+        if other["name"] == "tt":
+            continue
+        moved = corner.moved_to(other["name"], other["process"], other["vdd"], other["temp"],
+                                other.get("res", "typ"), other.get("cap", "typ"), other.get("hbt", "typ"))
+        receiver = model.Receiver(model.BlockRuns(moved, os.path.join(folder, other["name"])).run())
+        held[other["name"]] = iip2(receiver, code_i, code_q)
+        print(f"iip2_{other['name']}_dbm = {held[other['name']]:.3f}")
+    print(f"iip2_held_dbm = {min(held.values()):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
