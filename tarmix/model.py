@@ -80,7 +80,7 @@ def grid_bin(frequency):
 class BlockRuns:
     """Everything the model takes from simulation at one corner and seed."""
 
-    OP_NAMES = ["vcm", "v_lna_gate", "v_lna_drain", "offset_i", "offset_q"] + [f"v_{tia}_{node}" for tia in "iq" for node in TIA_NODES]
+    OP_NAMES = ["vcm", "v_rf_p", "v_rf_n", "v_lna_gate", "v_lna_drain", "offset_i", "offset_q"] + [f"v_{tia}_{node}" for tia in "iq" for node in TIA_NODES]
 
     def __init__(self, corner, folder):
         self.corner, self.folder = corner, folder
@@ -94,7 +94,7 @@ class BlockRuns:
         dac = spice.values(text, [f"vg_{half}_{code}" for half in ("ip", "in", "qp", "qn") for code in range(32)])
         self.dac = {half: np.array([dac[f"vg_{half}_{code}"] for code in range(32)]) for half in ("ip", "in", "qp", "qn")}
         params.update({name: self.op[name] for name in self.OP_NAMES if name.startswith("v_")})
-        params.update({"v_chan": self.op["vcm"], "ac_points": TOP_BIN, "ac_top": TOP_BIN * F_GRID, "flo": F_LO})
+        params.update({"v_chan": self.op["vcm"], "ac_points": TOP_BIN + 1, "ac_top": TOP_BIN * F_GRID, "flo": F_LO})
         for deck in ("switch", "lnta", "tia", "ac", "gate"):
             spice.run(f"benches/model/{deck}.sp", self.folder, self.corner, params, name=deck)
         return self
@@ -185,11 +185,11 @@ class Receiver:
         sources = ["vsrc"] + [f"vp_{port}" for port in PORTS] + [f"iinj_{name}" for name in INJECTIONS]
         data = {}
         for source in sources:
-            low = spice.complex_table(self.runs.path(f"ac_{source}_0.txt"))
-            grid = spice.complex_table(self.runs.path(f"ac_{source}_1.txt"))
-            if len(grid["frequency"]) < TOP_BIN or abs(grid["frequency"][0] - F_GRID) > 1:
-                raise ModelError(f"the AC grid of {source} is not 5 MHz to {TOP_BIN * F_GRID:g} Hz")
-            data[source] = {name: np.concatenate([low[name], grid[name][:TOP_BIN]]) for name in low if name != "frequency"}
+            grid = spice.complex_table(self.runs.path(f"ac_{source}.txt"))
+            frequency = grid["frequency"]
+            if len(frequency) < TOP_BIN + 1 or frequency[0] != 0 or abs(frequency[1] - F_GRID) > 1:
+                raise ModelError(f"the AC grid of {source} is not dc to {TOP_BIN * F_GRID:g} Hz in 5 MHz steps")
+            data[source] = {name: grid[name][:TOP_BIN + 1] for name in grid if name != "frequency"}
         bins = TOP_BIN + 1
         currents = [f"i_{port}" for port in PORTS]
         self.y = np.zeros((bins, 6, 6), complex)

@@ -122,3 +122,23 @@ reltol of 1e-4 took 10 min 34 s at tt for a gain 0.01 dB away, so the gain bench
 The `.ci/run` of revision aadaca0 in a fresh clone with an empty HOME took 27 min 0 s of wall time on the 8 cores of the second release's machine, and 149 CPU minutes (the shell's `times` for every process it waited for). The four gain transients run side by side and set most of it.
 
 The `.ci/run` of revision 6c7217b, the first with the drawn core, took 8 min 58 s of wall time (538 s) and 59 CPU minutes on the 8 cores of this release's machine, in a fresh clone with an empty HOME. That covers pytest, the layout with Magic's extraction, and both configurations side by side. On the same machine `signoff sim signoff/tarmix.toml gain --corner tt` on the extracted core took under 10 minutes of wall time, with two other ngspice runs beside it. The `.ci/run` of revision 23f72b8, whose drawing code was reorganised with the same geometry, gave the same figures in 10 min 49 s of wall time (649 s) and 70 CPU minutes on the same machine.
+
+## Model
+
+The model (`tarmix/model.py`) solves the mixer as a periodically time-varying network on a 5 MHz grid with ten LO sidebands either side, and finds distortion by harmonic balance from the DC sweeps of the nonlinear devices. Its block runs are decks in `benches/model/`, each the whole receiver with the LO static and the nodes of one device held by sources (`op`, `switch`, `lnta`, `tia`, `ac`) or with the LO running for the gate waveforms (`gate`). They run at the bench's own corner and seed, about 2 minutes of one core.
+
+**Threads of the linear algebra.** The first model took 168 s to invert the 428 network matrices of 102 by 102, against 0.27 s with one thread. numpy's OpenBLAS started a thread per core on a machine whose cores were all busy with ngspice. `tarmix/__init__.py` now sets one thread before numpy is loaded.
+
+**Split log lines.** ngspice writes its notes to stderr, and with both streams in one file a note could land inside a printed value (`vg_qn` and `_29 = ...` on two lines), which the reader rightly refused. The runner keeps stderr in a file of its own and checks both for errors.
+
+**Vectors lost between analyses.** The sweep limits of the switch deck were first made in the plot of its operating point and were gone once the first DC sweep had made its own plot. They are now made in the constant plot, which every later plot reads.
+
+**DC sweeps that stalled.** The LNTA and TIA sweeps at reltol 1e-6 and abstol 1e-15 fell back to a transient operating point at most points and stopped on a too small time step in the bias block's buffers. They run at reltol 1e-5 with the default abstol, and the switch deck, whose forced nodes leave nothing to converge, keeps the tighter setting.
+
+**Sidebands.** With eight LO sidebands the IM3 product read 0.7 dB lower than with ten or eleven, which agreed within 0.03 dB, and the conversion gain moved under 0.01 dB. The IM2 cross effect of one DAC on the other path is small against the own effect at every truncation (under 0.07) but changed sign between eight and eleven sidebands, so its sign is not a result of the model. Ten sidebands are used.
+
+**Gate waveform drift.** The gate waveforms come from the last LO period of a 4 ns run, while their mean still settles with Rb and Cc (15 ns at tt). The mean is replaced by the DAC's output, and the drift over the period, taken from the period before, is subtracted as a ramp.
+
+**Switch current split.** Each switch's channel current is taken as t(vg, vd) - t(vg, vs), from one sweep of the drain with the source held at vcm. With the source 0.1 V up, the split is off by up to 9.8% of the largest current at tt and 14.5% at ss_cold over drain swings of 0.3 V (printed as `model.switch_split_error_pct`). The IIP3 of the model still agrees with the transistors within about 1 dB at tt (`doc/iip3_record.md`).
+
+**Planted fault.** Three slips were tried first as the model's planted fault, each in a scratch copy with the model bench at tt. The TIA's input capacitor at a hundredth of its size moved IIP3 from +0.9 to -1.7 dBm, the LNTA's degeneration coil at a tenth to -4.1 dBm, and the LNTA's cascode at a tenth of its width to -2.0 dBm. None fails the specification's -10 dBm, because the switches set the IIP3 and the LNTA and TIA have margin. The planted slip gives the feedback capacitors the Miller capacitors' size, which moves the model's baseband pole from 3.9 to 23 MHz and fails the pole row.
