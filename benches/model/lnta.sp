@@ -16,7 +16,7 @@ let g_lo = v(xtop.xlnta.gate) - 0.2
 let g_hi = v(xtop.xlnta.gate) + 0.2
 let d_lo = v(xtop.xlnta.drain) - 0.5
 let d_hi = v(xtop.xlnta.drain) + 0.5
-dc vf_gate $&g_lo $&g_hi 0.005 vf_drain $&d_lo $&d_hi 0.05
+dc vf_gate $&g_lo $&g_hi 0.01 vf_drain $&d_lo $&d_hi 0.1
 let i_drain = -i(v.xtop.xlnta.vdrain)
 let v_gs = v(xtop.xlnta.gate) - v(xtop.xlnta.source)
 let v_drain = v(xtop.xlnta.drain)

@@ -34,7 +34,7 @@ let v_hi[0] = v(xtop.rf_p) + 0.3
 let v_step[0] = v(xtop.rf_p) + 0.005
 
 * s1 of mixer i against gate and drain, its source at v_chan
-dc vf_i1 0.1 1.7 0.02 vf_rf_p $&v_lo $&v_hi 0.02
+dc vf_i1 0.1 1.7 0.04 vf_rf_p $&v_lo $&v_hi 0.02
 let i_sw = -i(vf_rf_p)
 let v_drain = v(xtop.rf_p)
 let v_source = v(xtop.bb_i_p)
@@ -42,7 +42,7 @@ wrdata switch_table.txt i_sw v_drain v_source
 
 * the same with the source 0.1 V up, to check the split into two terminal currents
 alter vf_bb_i_p = v_step + 0.095
-dc vf_i1 0.9 1.7 0.04 vf_rf_p $&v_lo $&v_hi 0.05
+dc vf_i1 0.9 1.7 0.08 vf_rf_p $&v_lo $&v_hi 0.05
 let i_sw = -i(vf_rf_p)
 let v_drain = v(xtop.rf_p)
 let v_source = v(xtop.bb_i_p)
@@ -53,7 +53,7 @@ alter vf_bb_i_p = v_step - 0.005
 alter vf_rf_p = v_step
 alter vf_rf_n = v_step
 foreach gate i1 i2 i3 i4 q1 q2 q3 q4
-  dc vf_{$gate} 1.0 1.7 0.01
+  dc vf_{$gate} 1.0 1.7 0.02
   let i_rf_p = -i(vf_rf_p)
   let i_rf_n = -i(vf_rf_n)
   wrdata switch_{$gate}.txt i_rf_p i_rf_n

@@ -45,7 +45,7 @@ foreach tia i q
     let o_hi = v(xtop.xtia_{$tia}.o2_{$side}) + 0.3
     let g_lo = v(xtop.xtia_{$tia}.d1_{$side}) - 0.1
     let g_hi = v(xtop.xtia_{$tia}.d1_{$side}) + 0.1
-    dc vf_{$tia}_o2_{$side} $&o_lo $&o_hi 0.03 vf_{$tia}_d1_{$side} $&g_lo $&g_hi 0.01
+    dc vf_{$tia}_o2_{$side} $&o_lo $&o_hi 0.05 vf_{$tia}_d1_{$side} $&g_lo $&g_hi 0.02
     let i_o2 = i(vf_{$tia}_o2_{$side})
     let v_o2 = v(xtop.xtia_{$tia}.o2_{$side})
     let v_d1 = v(xtop.xtia_{$tia}.d1_{$side})
