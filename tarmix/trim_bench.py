@@ -56,7 +56,11 @@ def main():
     print(f"code_q = {code_q}")
     print(f"zero_i_code = {im2.zero_i:.3f}")
     print(f"zero_q_code = {im2.zero_q:.3f}")
-    print(f"search_error_codes = {max(abs(code_i - im2.zero_i), abs(code_q - im2.zero_q)):.3f}")
+    # a zero outside the range leaves the rail as the best code, which the search must still reach
+    best = [min(max(zero, 0.0), 31.0) for zero in (im2.zero_i, im2.zero_q)]
+    print(f"search_error_codes = {max(abs(code_i - best[0]), abs(code_q - best[1])):.3f}")
+    inside = [min(zero - 0.0, 31.0 - zero) for zero in (im2.zero_i, im2.zero_q)]
+    print(f"zero_margin_codes = {min(inside):.3f}")
     print(f"own_i_uv_per_code = {1e6 * im2.own_i * 10 ** (settings.blocker_dbm / 10):.4f}")
     print(f"own_q_uv_per_code = {1e6 * im2.own_q * 10 ** (settings.blocker_dbm / 10):.4f}")
     print(f"coupling_ratio = {im2.coupling_ratio():.4f}")
