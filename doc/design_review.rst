@@ -23,7 +23,7 @@ First review
      - The trim DAC offset the phase-0 pair against the phase-180 pair. That knob maps onto itself when rf_p, rf_n and bb_p, bb_n are swapped, so it makes no differential IM2 and every seed would search to a rail.
      - serious
      - One Cc and one Rb per switch gate. Each DAC moves S1 and S4 (into bb_p) against S2 and S3 (into bb_n).
-     - ``dcop`` prints the DAC step with its sign at codes 0, 16 and 31. The model's IM2 against code and the 10-seed trim bench are not built yet and stand in ``signoff/pending``.
+     - ``dcop`` prints the DAC step with its sign at codes 0, 16 and 31. The trim bench searches ten seeds around the model, whose IM2 changes sign inside the range for nine of them (``trim.zero_i_code``, ``trim.zero_q_code``), and ``doc/iip2_code.png`` shows one seed's IIP2 against its code.
    * - R2
      - vcm and the gate bias were constant-gm currents through resistors, which drift 0.6 to 1.5 times over temperature. At ss_hot the TIA tail lost its headroom and the gate peak reached 1.65 V.
      - serious
@@ -43,7 +43,7 @@ First review
      - A 1 mV trim step leaves about +57 dBm after search on the worst seed.
      - minor
      - 0.5 mV step over -8 to +7.5 mV at 1.2 V.
-     - ``dcop`` DAC rows. The trim bench is not built yet.
+     - ``dcop`` DAC rows, and the trim bench's ``iip2`` row at tt over ten seeds.
    * - R6
      - A 400 ns gain transient reads 0.2 to 0.35 dB low at ss_cold.
      - minor
@@ -68,7 +68,7 @@ First review
      - The IIP3 model left out the TIA output stage, the second contributor in the budget.
      - minor
      - The model takes the TIA input pair and output stage power series from DC sweeps.
-     - The model is not built yet. The rule stands with ``tarmix:spec:iip3`` in ``signoff/pending``.
+     - The ``model`` bench prints each contributor's intercept (``iip3_tia_pairs_dbm``, ``iip3_tia_outputs_dbm``), and ``make iip3`` records the transistor two-tone run beside it.
 
 Second review
 -------------
@@ -91,7 +91,7 @@ Second review
      - A trim bench that searches at every corner hides the drift of a code searched once at typical.
      - serious
      - The DAC unit current comes from VDD/6 across an rppd resistor, not from the constant-gm mirror. The trim bench must search each seed with the typical corner's parameters and hold that code at every other corner.
-     - Not built yet. The rule stands with ``tarmix:spec:iip2`` in ``signoff/pending``.
+     - The trim bench searches at tt and prints ``trim.iip2_held_dbm``, the worst other corner with the code held. Three seeds of ten miss +50 dBm there, and ``tarmix:spec:iip2_held`` stands in ``signoff/pending`` with three recorded attempts in ``doc/attempts``.
    * - S3
      - A bias that never leaves its zero state has a flat current, so a settle time measured against its own end value passes.
      - serious
@@ -137,9 +137,9 @@ F5 is serious and the others are minor.
      - IM3 products grew 2.85 dB per dB from -30 to -25 dBm per tone and 2.6 dB per dB from -25 to -20 dBm on transistors at tt, so an intercept extrapolated from those levels is off by a few dB.
      - minor
      - The model and the recorded two-tone run use levels where the slope is 3 within 0.2, and print it.
-     - Not built yet. The model bench and the recorded run stand in ``signoff/pending`` (``tarmix:spec:iip3``, ``two-tone-records``).
+     - The ``model`` bench extrapolates from -40 dBm per tone and holds its slope over -40 to -30 dBm to 3 within 0.2 (row ``iip3_slope``). ``make iip3`` records the transistors' slope per pair of levels (``doc/iip3_record.md``).
    * - F5
      - Each DAC moved the other path's IM2 1.65 times as much as its own (6.45 against 3.91 uV per code at tt), with the same sign from I to Q and the opposite sign from Q to I, so alternating per-path searches diverge.
      - serious
      - The trim offset raised a common-mode voltage at the shared RF nodes that reached the next mixer's switches. 20 pF from the balun centre tap to ground and 0.3 pF from each RF node to ground give it a low impedance. Cause and trials are in ``doc/design_notes.md``.
-     - ``make trim_coupling``, recorded before and after the fix in ``doc/trim_coupling.md`` (cross over own 1.65 before, 0.24 after). The trim bench's searches over 10 seeds are not built yet (``tarmix:spec:iip2``).
+     - ``make trim_coupling``, recorded before and after the fix in ``doc/trim_coupling.md`` (cross over own 1.65 before, 0.24 after). The model carries the coupling through the shared RF node, and the trim bench's searches settle within the row ``trim_settled`` for every seed, in the order I, Q, I, Q of ``doc/trim_procedure.md``.
