@@ -120,6 +120,7 @@ When both paths are searched at once, each path's early decisions are made while
 | `make flow` | takes the trim search logic (`rtl/trim_search.sv`) through the kit's OpenROAD flow into `build/flow/` on two cores, from a clean start |
 | `make flow_plot` | writes `doc/trim_logic_layout.png` from the routed trim search logic of the last `make flow` |
 | `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with the extracted core and each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs, side by side) |
+| `make crossed` | the short benches once at the crossed corners of `benches/records/crossed_corners.toml`, and the gain bench at the corners named by `CROSSED_GAIN`, set against the rows in `doc/crossed_corners.md` (about 30 minutes, three ngspice runs at a time) |
 
 ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Icarus Verilog, Python 3 with pytest, numpy, scipy and cocotb 2, and a Python named by `$PYTHON_EXE` that has the klayout module are needed. The trim search logic also needs OpenROAD, Yosys with read_slang, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`. `.ci/run` installs pytest, scipy (with numpy) and cocotb.
 
@@ -131,8 +132,8 @@ ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Icarus Verilog, Python
 | `rtl/` | the trim search logic in SystemVerilog |
 | `layout/` | the drawing scripts of the core (`core.py`) and its LO driver (`lo_driver.py`), the configuration that gives Magic's own extraction, and the script of the layout plots |
 | `flow/` | the OpenROAD flow of the trim search logic: its configuration, constraints, clock tree step, track and routing settings, and the scripts that time the routed design at one Liberty corner and check its routing |
-| `benches/` | ngspice decks, one per figure group, and in `benches/records/` the decks of recorded make targets |
-| `tarmix/` | Python code: the noise combination, the trim sensitivity record, the joining of the extracted core's fingers, the IM2 map, the production tester's model, and the runners of the trim search, the logic bench and the flow bench |
+| `benches/` | ngspice decks, one per figure group, and in `benches/records/` the decks and configurations of recorded make targets |
+| `tarmix/` | Python code: the noise combination, the trim sensitivity and crossed-corner records, the joining of the extracted core's fingers, the IM2 map, the production tester's model, and the runners of the trim search, the logic bench and the flow bench |
 | `tests/` | pytest tests with their inputs in `tests/cases/`, the logic testbench and reset test in `tests/logic/`, and the planted fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the receiver (`tarmix.toml`) and of the drawn core (`core.toml`), the copy of the locked limits, and the pending list |
-| `doc/` | design review table, design notes, the trim coupling record and the plot of the core's layout (`core_layout.png`, written by `make layout_plot`) |
+| `doc/` | design review table, design notes, the trim coupling and crossed-corner records, and the plot of the core's layout (`core_layout.png`, written by `make layout_plot`) |
