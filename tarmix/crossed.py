@@ -235,7 +235,9 @@ def cell(row, corner, by_corner):
 
 def render(rows, corners, notes, tables, missing, run):
     names = [corner["name"] for corner in corners]
-    benches = ", ".join(bench for bench, _, _ in tables)
+    everywhere = ", ".join(bench for bench, listed, _ in tables if listed == names)
+    partial = "".join(f", and {bench} at {' and '.join(listed)}"
+                      for bench, listed, _ in tables if listed != names)
     wall, cpu = run["time"]
     reasons = notes.get("corners", {})
     unused = [name for name in reasons if name not in names]
@@ -244,9 +246,9 @@ def render(rows, corners, notes, tables, missing, run):
     out = ["# Crossed corners", ""]
     out.append(
         "The locked corners pair the slow process with the low supply and the fast process with "
-        f"the high supply. The short bench of each block ({benches}) was run once, outside CI, at "
+        f"the high supply. The short bench of each block ({everywhere}) was run once, outside CI, at "
         f"the {len(names)} corners below, which cross process, supply, temperature and passives "
-        f"inside the specified ranges, on revision {run['revision']} on {run['date']}. The runs took "
+        f"inside the specified ranges{partial}, on revision {run['revision']} on {run['date']}. The runs took "
         f"{wall / 60:.0f} minutes of wall time and {cpu / 60:.0f} CPU minutes, with at most three "
         "ngspice runs at once. Each figure is set against the limit of its row in the "
         "specification, and a missed row gives the amount. This page is written by `make crossed` "

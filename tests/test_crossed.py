@@ -192,6 +192,9 @@ def test_bench_at_some_corners(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed, "revision", lambda: "abc1234")
     values = HEADER + "final,cold_high,0.1,%,schematic\n"
     assert run(tmp_path, values, benches=("startup=cold_high",)) == 0
+    text = (tmp_path / "record.md").read_text()
+    assert "| row | limit | cold_high | worst |" in text
+    assert "ranges, and startup at cold_high, on revision" in text
     assert run(tmp_path, values, benches=("startup=nowhere",)) == 1
 
 

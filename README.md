@@ -65,6 +65,8 @@ The trim DACs' cross effect on the other path's IM2 is 0.095 of their own effect
 
 The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`). Rows of the specification for the model and the trim search are not built yet.
 
+The short benches were also run once outside CI at eight corners that cross process, supply, temperature and passives inside the specified ranges (`make crossed`, recorded in `doc/crossed_corners.md`). Every row is met there except the peak switch gate voltage, which reads 1.686 V at ss_cold_high and 1.657 V at sf_cold_high_wcs against its limit of 1.6 V, because the slow NMOS threshold at -30 C raises vgb under the LO swing of the 1.32 V supply. The gain at those two corners is 34.86 and 35.00 dB. At ss_cold, ss_cold_high, ss_cold_low_bcs and sf_cold_high_wcs ngspice reaches the initial solution of the restart bench only by its transient fallback, which drops the held outputs, so the restart figure there tests no recovery.
+
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Trim search logic
