@@ -3,7 +3,7 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/trim_search/base/6_final.gds
 RECEIVER_BENCHES := gain dcop s11 noise tia_loop buffer_loop startup tia_restart
 DESIGN_BENCHES := lnta_block
 
-.PHONY: all typical test pytest signoff trim_coupling crossed gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
+.PHONY: all typical test pytest signoff trim_coupling crossed crossed_record gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
 
 all: typical
 
@@ -19,14 +19,16 @@ trim_coupling: layout
 
 test: pytest layout signoff
 
-# short benches once at the crossed corners, outside ci, recorded with their rows' limits
-# signoff sim exits 1 on a missed row, which the record keeps, so only the record's own status counts
+# short benches once at the crossed corners, outside ci, then the record of signoff's tables
+# signoff sim exits 1 on a missed row, which its table keeps for the record
+# the stamp is taken before the runs, so a record rewritten later still names the runs' revision and date
 CROSSED_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/records/crossed_corners.toml | paste -sd, -)
 CROSSED_BENCHES := dcop s11 tia_loop buffer_loop startup tia_restart
 # gain where a short bench missed a row
 CROSSED_GAIN := ss_cold_high,sf_cold_high_wcs
 crossed: layout
 	@rm -rf build/crossed && mkdir -p build/crossed
+	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/crossed_corners.md' || echo ' with local changes') $$(date -u +%F)" > build/crossed/stamp
 	/usr/bin/time -f '%e %U %S' -o build/crossed/time sh -c '\
 		signoff sim benches/records/crossed.toml $(CROSSED_BENCHES) -j 3 --corner $(CROSSED_CORNERS) \
 			--out build/crossed/tarmix > build/crossed/tarmix.log 2>&1; \
@@ -34,8 +36,12 @@ crossed: layout
 			--out build/crossed/core > build/crossed/core.log 2>&1; \
 		signoff sim benches/records/crossed.toml gain -j 3 --corner $(CROSSED_GAIN) \
 			--out build/crossed/gain > build/crossed/gain.log 2>&1; true'
-	python3 -m tarmix.crossed --time build/crossed/time \
-		--values build/crossed/tarmix/spec/values.csv build/crossed/core/spec/values.csv build/crossed/gain/spec/values.csv \
+	$(MAKE) crossed_record
+
+# the record alone, from the runs already in build/crossed
+crossed_record:
+	python3 -m tarmix.crossed --time build/crossed/time --stamp build/crossed/stamp \
+		--runs build/crossed/tarmix build/crossed/core build/crossed/gain \
 		$(foreach bench,$(CROSSED_BENCHES) core_block,--bench $(bench)) --bench gain=$(CROSSED_GAIN)
 
 pytest:

@@ -1,21 +1,24 @@
-"""Record of the short benches at the crossed corners, set against the specification's rows."""
+"""Record of the short benches at the crossed corners, with signoff's verdicts on each run."""
 
 import argparse
 import csv
 import datetime
 import math
 import os
-import subprocess
+import re
 import sys
 import tomllib
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMIT_FILES = ("signoff/tarmix.limits.toml", "signoff/tarmix.toml", "signoff/core.toml")
 CORNER_FILE = "benches/records/crossed_corners.toml"
 NOTES_FILE = "benches/records/crossed_notes.toml"
 PENDING_FILE = "signoff/pending"
 RECORD = "doc/crossed_corners.md"
 HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+TABLE_RULE = "|---|---|---|---|---|---|---|---|"
+TABLE_FIELDS = ("text", "limit", "worst", "unit", "where", "least", "greatest", "status")
+STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
 
 
 class CrossedInputError(ValueError):
@@ -52,13 +55,14 @@ def load_corners(path):
 
 
 def load_pending(path):
-    """Row names listed as NAME:spec:ROW in the pending list."""
-    pending = set()
+    """Reasons of the rows listed as NAME:spec:ROW in the pending list, by row."""
+    pending = {}
     with open(path) as handle:
         for line in handle:
-            parts = line.split(None, 1)[0].split(":") if line.strip() else []
+            words = line.split(None, 1)
+            parts = words[0].split(":") if words else []
             if len(parts) == 3 and parts[1] == "spec":
-                pending.add(parts[2])
+                pending[parts[2]] = words[1].strip() if len(words) > 1 else ""
     return pending
 
 
@@ -90,38 +94,77 @@ def read_values(path):
     return values
 
 
-def margin(row, value):
-    """Distance inside the row's nearer limit, negative when missed, None for a printed row."""
-    margins = []
-    if "min" in row:
-        margins.append(value - row["min"])
-    if "max" in row:
-        margins.append(row["max"] - value)
-    return min(margins) if margins else None
+def read_table(path):
+    """The lines of signoff's spec/table.md, and its rows as dicts of the named fields."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise CrossedInputError(f"{path}: {error}") from error
+    if lines[:2] != [TABLE_HEADER, TABLE_RULE]:
+        raise CrossedInputError(f"{path} does not start with signoff's table header")
+    entries = []
+    for number, line in enumerate(lines[2:], start=3):
+        if not (line.startswith("| ") and line.endswith(" |")):
+            raise CrossedInputError(f"{path}:{number}: not a table line")
+        cells = line[2:-2].split(" | ")
+        if len(cells) != len(TABLE_FIELDS):
+            raise CrossedInputError(f"{path}:{number}: {len(cells)} cells, not {len(TABLE_FIELDS)}")
+        entry = dict(zip(TABLE_FIELDS, cells))
+        entry["text"] = entry["text"].replace(r"\|", "|")
+        if not STATUS.fullmatch(entry["status"]):
+            raise CrossedInputError(f"{path}:{number}: unknown status {entry['status']!r}")
+
+        # a row without values has empty figures, every other row a number and a corner
+        if entry["status"].startswith("not measured"):
+            if entry["worst"] or entry["where"]:
+                raise CrossedInputError(f"{path}:{number}: a row not measured has a worst value")
+        else:
+            try:
+                float(entry["worst"])
+            except ValueError as error:
+                raise CrossedInputError(f"{path}:{number}: worst {entry['worst']!r} is not a number") from error
+            if not entry["where"]:
+                raise CrossedInputError(f"{path}:{number}: no corner for the worst value")
+        entries.append(entry)
+    if not entries:
+        raise CrossedInputError(f"{path} holds no row")
+    return lines, entries
 
 
-def limited_at(row, corner):
-    return "corners" not in row or corner in row["corners"]
+def name_entries(rows, entries, measured, path):
+    """Table rows by specification row name, matched on the row's about text or its name.
+
+    Where two rows share a text, the one with values in the same run is taken.
+    """
+    named = {}
+    for entry in entries:
+        names = [name for name, row in rows.items() if (row.get("about") or name) == entry["text"]]
+        if len(names) > 1:
+            names = [name for name in names if name in measured]
+        if not names:
+            raise CrossedInputError(f"{path}: {entry['text']!r} has no row in the specification")
+        if len(names) > 1:
+            raise CrossedInputError(f"{path}: {entry['text']!r} fits the rows {' '.join(names)}")
+        if names[0] in named:
+            raise CrossedInputError(f"{path}: row {names[0]} is listed twice")
+        named[names[0]] = entry
+    unlisted = sorted(set(measured) - set(named))
+    if unlisted:
+        raise CrossedInputError(f"{path} does not list {' '.join(unlisted)}, which has values")
+    return named
 
 
-def status(row, corner, value):
-    if not limited_at(row, corner):
-        return "limited at " + ", ".join(row["corners"]) + " only"
-    left = margin(row, value)
-    if left is None:
-        return "printed"
-    if left >= 0:
-        return "met"
-    return f"missed by {-left:.3g}"
-
-
-def worst(row, values):
-    """The corner of least margin among (corner, value) pairs, or None if none is limited."""
-    judged = [(margin(row, value), corner) for corner, value in values if limited_at(row, corner)]
-    judged = [(left, corner) for left, corner in judged if left is not None]
-    if not judged:
-        return None
-    return min(judged)[1]
+def read_run(rows, folder):
+    """Values, table lines and named table rows of one signoff sim output folder."""
+    values = read_values(os.path.join(folder, "spec", "values.csv"))
+    for row, corner in values:
+        if row not in rows:
+            raise CrossedInputError(f"{row} at {corner} has no row in the specification")
+    table = os.path.join(folder, "spec", "table.md")
+    lines, entries = read_table(table)
+    named = name_entries(rows, entries, {row for row, _ in values}, table)
+    return {"folder": folder, "values": values, "lines": lines, "entries": named}
 
 
 def limit_text(row):
@@ -149,8 +192,12 @@ def parse_bench(text, corner_names):
     return name, corners
 
 
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
 def collect(rows, values, benches, corner_names, pending):
-    """Bench tables and the values that are missing.
+    """Bench tables of (row, {corner: value}) and the values that are missing.
 
     Each value must belong to a row and a crossed corner, and each row of a bench that ran
     must have a value at each of its corners unless it is pending.
@@ -162,51 +209,36 @@ def collect(rows, values, benches, corner_names, pending):
             raise CrossedInputError(f"{row} was run at {corner}, which is not a crossed corner")
     ran = dict(benches)
     for row, corner in values:
-        bench = rows[row]["figure"].split(".")[0]
+        bench = bench_of(rows[row])
         if bench not in ran or corner not in ran[bench]:
             raise CrossedInputError(f"{row} at {corner} comes from a run that was not asked for")
 
     tables, missing = [], []
     for bench, corners in benches:
-        names = [name for name, row in rows.items() if row["figure"].split(".")[0] == bench]
-        names = [name for name in names if not rows[name].get("samples")]
+        names = [name for name, row in rows.items() if bench_of(row) == bench and not row.get("samples")]
         if not names:
             raise CrossedInputError(f"bench {bench} has no row")
         lines = []
         for name in names:
-            found = [(corner, values[(name, corner)]) for corner in corners if (name, corner) in values]
+            found = {corner: values[(name, corner)] for corner in corners if (name, corner) in values}
             if not found and name in pending:
                 continue
             missing += [(name, corner) for corner in corners if (name, corner) not in values]
-            lines.append((name, dict(found), worst(rows[name], found)))
+            lines.append((name, found))
         tables.append((bench, corners, lines))
     return tables, missing
 
 
-def misses(rows, tables):
-    found = []
-    for _, corners, lines in tables:
-        for name, by_corner, _ in lines:
-            for corner in corners:
-                if corner in by_corner and status(rows[name], corner, by_corner[corner]).startswith("missed"):
-                    found.append((name, corner, by_corner[corner]))
-    return found
+def failures(runs):
+    """(row, table entry) of every row that signoff's tables give as missed or not measured."""
+    return [(name, entry) for run in runs for name, entry in run["entries"].items()
+            if entry["status"].startswith(("missed", "not measured"))]
 
 
-def finding_for(notes, name, corner):
-    for finding in notes.get("finding", []):
-        if name in finding.get("rows", []) and corner in finding.get("corners", [corner]):
-            return finding
-    return None
-
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True)
-    if head.returncode != 0:
-        raise CrossedInputError("git gives no revision")
-    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", f":!{RECORD}"], cwd=ROOT)
-    return head.stdout.strip() + (" with local changes" if changed.returncode else "")
+def findings_for(notes, name, corner):
+    """Readings that name the row, at the corner when one is given."""
+    return [finding for finding in notes.get("finding", [])
+            if name in finding.get("rows", []) and (not corner or corner in finding.get("corners", [corner]))]
 
 
 def read_time(path):
@@ -220,20 +252,29 @@ def read_time(path):
     return wall, user + system
 
 
+def read_stamp(path):
+    """(revision, date) from the line 'REVISION [with local changes] YYYY-MM-DD' written before the runs."""
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+        date = datetime.date.fromisoformat(words[-1]).isoformat()
+    except (OSError, ValueError, IndexError) as error:
+        raise CrossedInputError(f"{path} holds no revision and date") from error
+    if len(words) < 2:
+        raise CrossedInputError(f"{path} holds no revision")
+    return " ".join(words[:-1]), date
+
+
 def flat(text):
     return " ".join(text.split())
 
 
-def cell(row, corner, by_corner):
-    if corner not in by_corner:
-        return "no value"
-    value = by_corner[corner]
-    verdict = status(row, corner, value)
-    return f"{value:.4g} {verdict}" if verdict == "met" or verdict.startswith("missed") \
-        else f"{value:.4g} ({verdict})"
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def render(rows, corners, notes, tables, missing, run):
+def render(rows, corners, notes, pending, runs, tables, missing, run):
     names = [corner["name"] for corner in corners]
     everywhere = ", ".join(bench for bench, listed, _ in tables if listed == names)
     partial = "".join(f", and {bench} at {' and '.join(listed)}"
@@ -250,10 +291,12 @@ def render(rows, corners, notes, tables, missing, run):
         f"the {len(names)} corners below, which cross process, supply, temperature and passives "
         f"inside the specified ranges{partial}, on revision {run['revision']} on {run['date']}. The runs took "
         f"{wall / 60:.0f} minutes of wall time and {cpu / 60:.0f} CPU minutes, with at most three "
-        "ngspice runs at once. Each figure is set against the limit of its row in the "
-        "specification, and a missed row gives the amount. This page is written by `make crossed` "
-        f"(`tarmix/crossed.py`) from the runs' values, with the corners' reasons and the readings of "
-        f"causes from `{NOTES_FILE}`.")
+        "ngspice runs at once. The verdicts are signoff's own, and the values at each corner are "
+        "those of its runs. This page is written by `make crossed_record` (`tarmix/crossed.py`) "
+        "from the spec/table.md and spec/values.csv of each run, with the corners' reasons and the "
+        f"readings of causes from `{NOTES_FILE}`.")
+
+    # corners
     out += ["", "## Corners", "",
             "| corner | process | supply (V) | temperature (C) | passives | what it stresses |",
             "|---|---|---|---|---|---|"]
@@ -263,42 +306,54 @@ def render(rows, corners, notes, tables, missing, run):
             ", ".join(f"{kind} {value}" for kind, value in zip(("res", "cap", "hbt"), passives))
         out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} "
                    f"| {passives} | {reasons.get(corner['name'], '')} |")
+
+    # signoff's tables as written
+    order = [bench for bench, _, _ in tables]
+    out += ["", "## Verdicts", "",
+            "Each run was judged by `signoff sim`, which gives every row its worst value over the "
+            "corners of the run, the corner where it lies, and the row's status. Its tables are "
+            "copied below as it wrote them, with each row named by its description."]
+    for run_entry in runs:
+        benches = {bench_of(rows[name]) for name in run_entry["entries"]}
+        benches = sorted(benches, key=lambda bench: order.index(bench) if bench in order else len(order))
+        out += ["", f"### {listing(benches)}", ""]
+        out += run_entry["lines"]
+
+    # values at each corner
     headings = notes.get("benches", {})
-    out += ["", "## Figures"]
+    out += ["", "## Values at each corner", "",
+            "The limit of each row is the specification's, given for reading only."]
     for bench, bench_corners, lines in tables:
         out += ["", f"### {bench}", ""]
         if bench in headings:
             out += [headings[bench], ""]
-        out.append("| row | limit | " + " | ".join(bench_corners) + " | worst |")
-        out.append("|---|---|" + "---|" * len(bench_corners) + "---|")
-        for name, by_corner, worst_corner in lines:
-            cells = [cell(rows[name], corner, by_corner) for corner in bench_corners]
-            out.append(f"| {name} | {limit_text(rows[name])} | " + " | ".join(cells)
-                       + f" | {worst_corner or ''} |")
+        out.append("| row | limit | " + " | ".join(bench_corners) + " |")
+        out.append("|---|---|" + "---|" * len(bench_corners))
+        for name, by_corner in lines:
+            cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "no value" for corner in bench_corners]
+            out.append(f"| {name} | {limit_text(rows[name])} | " + " | ".join(cells) + " |")
+
+    # failures
     out += ["", "## Failures and misses", ""]
     items = []
-    missed = {}
-    for name, corner, value in misses(rows, tables):
-        missed.setdefault(name, []).append((corner, value))
-    for name, found in missed.items():
+    for name, entry in failures(runs):
         row = rows[name]
-        unit = f" {row['unit']}" if row.get("unit") else ""
-        cases = "; ".join(f"{value:.4g}{unit} at {corner}, {status(row, corner, value)}{unit}"
-                          for corner, value in found)
-        readings = []
-        for corner, _ in found:
-            finding = finding_for(notes, name, corner)
-            if finding not in readings:
-                readings.append(finding)
-        text = " ".join(f"Block: {finding['block']}. Cause: {flat(finding['cause'])}" if finding
-                        else "Block and cause not read yet." for finding in readings)
-        items.append(f"- {name} ({row['figure']}, {limit_text(row)}): {cases}. {text}")
+        head = f"- {name} ({row['figure']}, {limit_text(row)}): {entry['status']} in signoff's table"
+        if entry["where"]:
+            unit = f" {entry['unit']}" if entry["unit"] else ""
+            head += f", worst {entry['worst']}{unit} at {entry['where']}"
+        readings = findings_for(notes, name, entry["where"])
+        text = " ".join(f"Block: {finding['block']}. Cause: {flat(finding['cause'])}" for finding in readings)
+        if not text and name in pending:
+            text = f"Pending: {pending[name]}."
+        items.append(f"{head}. {text or 'Block and cause not read yet.'}")
     for name, corner in missing:
         items.append(f"- {name} ({rows[name]['figure']}) at {corner}: the run gave no value.")
     for finding in notes.get("finding", []):
         if not finding.get("rows"):
             items.append(f"- {flat(finding['title'])}. Block: {finding['block']}. {flat(finding['cause'])}")
-    out += items if items else ["Every row was met at every crossed corner."]
+    out += items if items else ["Every row was met in signoff's tables, and every value is present."]
+
     trials = [finding for finding in notes.get("finding", []) if finding.get("trial")]
     if trials:
         out += ["", "## Trials in a scratch copy", ""]
@@ -310,10 +365,12 @@ def render(rows, corners, notes, tables, missing, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tarmix.crossed")
-    parser.add_argument("--values", nargs="+", required=True, help="values.csv of each signoff sim")
+    parser.add_argument("--runs", nargs="+", required=True,
+                        help="output folder of each signoff sim, holding spec/values.csv and spec/table.md")
     parser.add_argument("--bench", action="append", required=True,
                         help="a bench that ran, NAME or NAME=CORNER,CORNER when it ran at some corners")
     parser.add_argument("--time", required=True, help="wall, user and system seconds of the runs")
+    parser.add_argument("--stamp", required=True, help="revision and date written before the runs")
     parser.add_argument("--corners", default=CORNER_FILE)
     parser.add_argument("--notes", default=NOTES_FILE)
     parser.add_argument("--limits", nargs="+", default=list(LIMIT_FILES))
@@ -325,17 +382,23 @@ def main(argv=None):
         corners = load_corners(args.corners)
         names = [corner["name"] for corner in corners]
         benches = [parse_bench(text, names) for text in args.bench]
-        values = {}
-        for path in args.values:
-            for key, value in read_values(path).items():
+        runs = [read_run(rows, folder) for folder in args.runs]
+        values, listed = {}, {}
+        for run_entry in runs:
+            for key, value in run_entry["values"].items():
                 if key in values:
                     raise CrossedInputError(f"{key[0]} at {key[1]} is given by two runs")
                 values[key] = value
+            for name in run_entry["entries"]:
+                if name in listed:
+                    raise CrossedInputError(f"row {name} is listed by {listed[name]} and {run_entry['folder']}")
+                listed[name] = run_entry["folder"]
         notes = read_toml(args.notes)
-        tables, missing = collect(rows, values, benches, names, load_pending(args.pending))
-        run = {"revision": revision(), "date": datetime.date.today().isoformat(),
-               "time": read_time(args.time)}
-        text = render(rows, corners, notes, tables, missing, run)
+        pending = load_pending(args.pending)
+        tables, missing = collect(rows, values, benches, names, pending)
+        revision, date = read_stamp(args.stamp)
+        run = {"revision": revision, "date": date, "time": read_time(args.time)}
+        text = render(rows, corners, notes, pending, runs, tables, missing, run)
     except (OSError, CrossedInputError) as error:
         print(f"crossed: {error}", file=sys.stderr)
         return 1
@@ -343,7 +406,8 @@ def main(argv=None):
         handle.write(text)
     for name, corner in missing:
         print(f"crossed: {name} at {corner} has no value", file=sys.stderr)
-    print(f"wrote {args.out}: {len(misses(rows, tables))} rows missed, {len(missing)} values missing")
+    print(f"wrote {args.out}: {len(failures(runs))} rows missed or not measured in signoff's tables, "
+          f"{len(missing)} values missing")
     return 1 if missing else 0
 
 

@@ -65,7 +65,7 @@ The trim DACs' cross effect on the other path's IM2 is 0.095 of their own effect
 
 The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`). Rows of the specification for the model and the trim search are not built yet.
 
-The short benches were also run once outside CI at eight corners that cross process, supply, temperature and passives inside the specified ranges (`make crossed`, recorded in `doc/crossed_corners.md`). Every row is met there except the peak switch gate voltage, which reads 1.686 V at ss_cold_high and 1.657 V at sf_cold_high_wcs against its limit of 1.6 V, because the slow NMOS threshold at -30 C raises vgb under the LO swing of the 1.32 V supply. The gain at those two corners is 34.86 and 35.00 dB. At ss_cold, ss_cold_high, ss_cold_low_bcs and sf_cold_high_wcs ngspice reaches the initial solution of the restart bench only by its transient fallback, which drops the held outputs, so the restart figure there tests no recovery.
+The short benches were also run once outside CI at eight corners that cross process, supply, temperature and passives inside the specified ranges (`make crossed`, recorded in `doc/crossed_corners.md`). Signoff gives every measured row there as met except the peak switch gate voltage, which reads 1.686 V at ss_cold_high and 1.657 V at sf_cold_high_wcs against its limit of 1.6 V, because the slow NMOS threshold at -30 C raises vgb under the LO swing of the 1.32 V supply. The gain at those two corners is 34.86 and 35.00 dB. At ss_cold, ss_cold_high, ss_cold_low_bcs and sf_cold_high_wcs ngspice reaches the initial solution of the restart bench only by its transient fallback, which drops the held outputs, so the restart figure there tests no recovery.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -122,7 +122,8 @@ When both paths are searched at once, each path's early decisions are made while
 | `make flow` | takes the trim search logic (`rtl/trim_search.sv`) through the kit's OpenROAD flow into `build/flow/` on two cores, from a clean start |
 | `make flow_plot` | writes `doc/trim_logic_layout.png` from the routed trim search logic of the last `make flow` |
 | `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with the extracted core and each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs, side by side) |
-| `make crossed` | the short benches once at the crossed corners of `benches/records/crossed_corners.toml`, and the gain bench at the corners named by `CROSSED_GAIN`, set against the rows in `doc/crossed_corners.md` (about 30 minutes, three ngspice runs at a time) |
+| `make crossed` | the short benches once at the crossed corners of `benches/records/crossed_corners.toml`, and the gain bench at the corners named by `CROSSED_GAIN`, into `build/crossed/`, then `make crossed_record` (about 30 minutes, three ngspice runs at a time) |
+| `make crossed_record` | rewrites `doc/crossed_corners.md` from the runs already in `build/crossed/`: signoff's own tables of each run, the values at each corner beside the rows' limits, and the rows that signoff gives as missed or not measured |
 
 ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Icarus Verilog, Python 3 with pytest, numpy, scipy and cocotb 2, and a Python named by `$PYTHON_EXE` that has the klayout module are needed. The trim search logic also needs OpenROAD, Yosys with read_slang, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`. `.ci/run` installs pytest, scipy (with numpy) and cocotb.
 
