@@ -1,64 +1,28 @@
 """Own and cross trim sensitivities of the IM2 at the I and Q outputs.
 
-Each run is the two-tone deck benches/records/trim_coupling.sp at one pair of
-trim codes, on transistors at the typical corner without mismatch. The deck
-prints the IM2 phasor at 5 MHz of each output in uV. Sensitivities are central
-differences over a step of codes on one DAC at a time.
+Each run is the two-tone deck benches/records/two_tone.sp at its default tones
+and one pair of trim codes, on transistors at the typical corner without
+mismatch. The deck prints the IM2 phasor at 5 MHz of each output in uV.
+Sensitivities are central differences over a step of codes on one DAC at a time.
 """
 
 import argparse
-import concurrent.futures
+import cmath
 import datetime
 import os
-import re
-import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECK = os.path.join("benches", "records", "trim_coupling.sp")
+from tarmix import two_tone
+
+ROOT = two_tone.ROOT
 MID = 16
-FIGURES = ("im2_i_re_uv", "im2_i_im_uv", "im2_q_re_uv", "im2_q_im_uv")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-TYPICAL_HEADER = """\
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.lib {models}/cornerHBT.lib hbt_typ
-.lib {models}/cornerDIO.lib dio_tt
-.include {models}/sg13g2_bondpad.lib
-.temp 27
-.param vdd=1.2
-"""
-
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-osdi {osdi}/psp103.osdi
-osdi {osdi}/psp103_nqs.osdi
-osdi {osdi}/r3_cmc.osdi
-osdi {osdi}/mosvar.osdi
-"""
-
-BLOCKS = ("coil", "balun", "lnta", "mixer", "lo_driver", "tia", "bias", "trim_dac")
-DRAWN = ("mixer", "lo_driver")
-
-
-class CouplingInputError(ValueError):
-    pass
+CouplingInputError = two_tone.TwoToneError
 
 
 def parse_phasors(text):
     """IM2 phasors (I, Q) in uV from a run log."""
-    values = {}
-    for name in FIGURES:
-        found = re.findall(r"^\s*" + name + r"\s*=\s*(" + NUMBER + r")\s*$", text, re.M)
-        if len(found) != 1:
-            raise CouplingInputError(f"{name} is missing or repeated in the run log")
-        values[name] = float(found[0])
-    return (complex(values["im2_i_re_uv"], values["im2_i_im_uv"]),
-            complex(values["im2_q_re_uv"], values["im2_q_im_uv"]))
+    return two_tone.phasor_pair(two_tone.read_figures(text, two_tone.PHASORS), two_tone.PHASORS)
 
 
 def code_pairs(step):
@@ -112,37 +76,8 @@ def alternating_gain(sens):
     return abs(sens["cross_qi"] * sens["cross_iq"] / (sens["own_i"] * sens["own_q"]))
 
 
-def write_run(folder, code_i, code_q, tstop, cells, tone=1, core=None):
-    os.makedirs(folder, exist_ok=True)
-    pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-    with open(os.path.join(folder, ".spiceinit"), "w") as out:
-        out.write(SPICEINIT.format(osdi=os.path.join(pdk, "osdi")))
-    with open(os.path.join(ROOT, DECK)) as src:
-        title, body = src.read().split("\n", 1)
-    body = body.replace("$ROOT/cells", cells).replace("$ROOT", ROOT)
-    header = TYPICAL_HEADER.format(models=os.path.join(pdk, "models"))
-    blocks = "".join(f".include {cells}/{name}.spice\n" for name in BLOCKS if not (core and name in DRAWN))
-    if core:
-        # the extracted core is one flat subcircuit in place of the schematic's three levels
-        schematic = f".include {cells}/core.spice"
-        if schematic not in body:
-            raise CouplingInputError("the deck does not include the core's schematic")
-        body = body.replace(schematic, f".include {core}")
-    params = f".param code_i={code_i} code_q={code_q} tstop={tstop} tone={tone}\n"
-    body = re.sub(r"^\.param code_i=.*$", params.strip(), body, count=1, flags=re.M)
-    with open(os.path.join(folder, "run.sp"), "w") as out:
-        out.write(title + "\n" + header + blocks + body)
-
-
-def run_one(folder):
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "run.log")) as log:
-        text = log.read()
-    if done.returncode != 0:
-        raise CouplingInputError(f"ngspice failed in {folder}")
-    return parse_phasors(text)
+def write_run(folder, code_i, code_q, tstop, cells, core=None):
+    two_tone.write_typical(folder, {"code_i": code_i, "code_q": code_q, "tstop": tstop}, cells, core)
 
 
 def measure(tag, step, tstop, jobs, cells, reuse=False, core=None):
@@ -160,9 +95,11 @@ def measure(tag, step, tstop, jobs, cells, reuse=False, core=None):
             with open(os.path.join(folder, "run.log")) as log:
                 phasors[pair] = parse_phasors(log.read())
         return phasors
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pair: pool.submit(run_one, folder) for pair, folder in folders.items()}
-        return {pair: future.result() for pair, future in futures.items()}
+    results = two_tone.run_all(folders, jobs)
+    failed = [result for result in results.values() if isinstance(result, str)]
+    if failed:
+        raise CouplingInputError(failed[0])
+    return {pair: result.last for pair, result in results.items()}
 
 
 def window(tstop):
@@ -170,17 +107,7 @@ def window(tstop):
     return f"{end - 200:g} to {end:g} ns"
 
 
-def git_revision():
-    def git(*words):
-        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    revision = git("rev-parse", "--short", "HEAD") or "unknown"
-    if git("status", "--porcelain", "cells", "benches", "layout"):
-        revision += " with uncommitted changes"
-    return revision
-
-
 def polar(value):
-    import cmath
     return f"{abs(value):.3f} uV at {cmath.phase(value) * 180 / cmath.pi:+.1f} deg"
 
 
@@ -225,7 +152,7 @@ def main(argv=None):
     parser.add_argument("--tag", required=True)
     parser.add_argument("--step", type=int, default=8)
     parser.add_argument("--tstop", default="600n")
-    parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--jobs", type=int, default=two_tone.MOST_JOBS)
     parser.add_argument("--cells", default=os.path.join(ROOT, "cells"))
     parser.add_argument("--core", help="netlist of the core to simulate in place of its schematic")
     parser.add_argument("--record", help="markdown file to append the result to")
@@ -238,7 +165,7 @@ def main(argv=None):
     core = os.path.abspath(args.core) if args.core else None
     if core and not os.path.exists(core):
         raise CouplingInputError(f"{args.core} does not exist; make layout writes it")
-    revision = args.revision or git_revision()
+    revision = args.revision or two_tone.git_revision()
     phasors = measure(args.tag, args.step, args.tstop, args.jobs, cells, args.reuse, core)
     text = report(args.tag, phasors, args.step, args.tstop, revision, cells, core)
     print(text)

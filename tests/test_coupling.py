@@ -1,13 +1,13 @@
 import pytest
 
-from tarmix import coupling
+from tarmix import coupling, two_tone
 
 LOG = """\
 Note: some line
-im2_i_re_uv         = {0}
-im2_i_im_uv         = {1}
-im2_q_re_uv         = {2}
-im2_q_im_uv         = {3}
+bb_i_re_uv = {0}
+bb_i_im_uv = {1}
+bb_q_re_uv = {2}
+bb_q_im_uv = {3}
 """
 
 
@@ -28,7 +28,7 @@ def test_parse_known_phasors():
 
 
 def test_parse_missing_figure_fails():
-    text = LOG.format(1, 2, 3, 4).replace("im2_q_im_uv", "im2_q_xx_uv")
+    text = LOG.format(1, 2, 3, 4).replace("bb_q_im_uv", "bb_q_xx_uv")
     with pytest.raises(coupling.CouplingInputError):
         coupling.parse_phasors(text)
 
@@ -41,7 +41,7 @@ def test_parse_garbled_figure_fails():
 
 
 def test_parse_repeated_figure_fails():
-    text = LOG.format(1, 2, 3, 4) + "im2_i_re_uv = 7\n"
+    text = LOG.format(1, 2, 3, 4) + "bb_i_re_uv = 7\n"
     with pytest.raises(coupling.CouplingInputError):
         coupling.parse_phasors(text)
 
@@ -130,7 +130,7 @@ def test_schematic_run_keeps_every_block(tmp_path):
 
 def test_deck_without_the_core_fails(tmp_path, monkeypatch):
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.include $ROOT/cells/tarmix.spice\n.param code_i=16 code_q=16 tstop=600n tone=1\n")
-    monkeypatch.setattr(coupling, "DECK", str(deck))
+    deck.write_text("title\n.include $ROOT/cells/tarmix.spice\n.param code_i=16 code_q=16 tstop=600n\nxtop a tarmix\n")
+    monkeypatch.setattr(two_tone, "DECK", str(deck))
     with pytest.raises(coupling.CouplingInputError):
         coupling.write_run(str(tmp_path / "run"), 16, 16, "600n", "/cells", core=str(tmp_path / "core.spice"))

@@ -1,11 +1,13 @@
-tarmix trim sensitivities, two tones below the lo
+tarmix two tones below the lo, phasors at the baseband offset
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/tarmix.spice
 
 .param flo=2.14g tlo={1/flo} tedge=25p
-.param code_i=16 code_q=16 tstop=600n tone=1
-* -30 dbm available per tone is 20 mv of emf
-.param emf={20m*tone} f1={flo-190meg} f2={flo-195meg}
+.param code_i=16 code_q=16 tstop=600n twin=200n fbb=5meg
+* tone offsets below the lo, available power per tone, tone2=0 for a single tone
+.param off1=190meg off2=195meg dbm1=-30 dbm2=-30 tone2=1
+.param emf1={sqrt(0.4*pow(10, dbm1/10))} emf2={tone2*sqrt(0.4*pow(10, dbm2/10))}
+.param f1={flo-off1} f2={flo-off2}
 
 * supplies
 vrf vdd_rf 0 {vdd}
@@ -13,11 +15,11 @@ vlo vdd_lo 0 {vdd}
 vbb vdd_bb 0 {vdd}
 
 * two tones from time zero through 50 ohm
-vsrc src 0 dc 0 sin(0 {emf} {f1})
-vsrc2 src2 src dc 0 sin(0 {emf} {f2})
+vsrc src 0 dc 0 sin(0 {emf1} {f1})
+vsrc2 src2 src dc 0 sin(0 {emf2} {f2})
 rsrc src2 rf_in 50
 
-* four-phase lo through 50 ohm
+* four-phase lo through 50 ohm, low at the operating point
 vlo0 lo0 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/4-tedge} {tlo})
 vlo1 lo1 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/4-tedge} {tlo})
 vlo2 lo2 0 pulse(0 {vdd} {tlo/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
@@ -42,28 +44,39 @@ vfz freeze 0 0
 
 .include $ROOT/benches/common/baseband_load.sp
 
+* xtop must stay the first instance, so that a seed draws the same mismatch as in the mismatch bench
 xtop rf_in lo_0 lo_90 lo_180 lo_270 out_i_p out_i_n out_q_p out_q_n
 + ti4 ti3 ti2 ti1 ti0 tq4 tq3 tq2 tq1 tq0 freeze vdd_rf vdd_lo vdd_bb 0 tarmix
 
 .options method=gear reltol=1e-3
 .save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
-.csparam tstop={tstop}
-.tran 5p {tstop} {tstop-400n} 5p
+.save v(xtop.vg_ip) v(xtop.vg_in) v(xtop.vg_qp) v(xtop.vg_qn)
+.csparam tstop={tstop} twin={twin} fbb={fbb}
+.tran 5p {tstop} {tstop-2*twin} 5p
 
 .control
+* operating point with the lo static, read as in the mismatch bench
+option reltol=1e-4
+op
+let tia_i_offset_mv = 1000*(v(out_i_p) - v(out_i_n))
+let tia_q_offset_mv = 1000*(v(out_q_p) - v(out_q_n))
+let dac_i_mv = 1000*(v(xtop.vg_ip) - v(xtop.vg_in))
+let dac_q_mv = 1000*(v(xtop.vg_qp) - v(xtop.vg_qn))
+print tia_i_offset_mv tia_q_offset_mv dac_i_mv dac_q_mv
+option reltol=1e-3
 run
 
-* im2 phasor at 5 mhz over one beat period, against the beat cos(2 pi 5meg t)
+* phasor at fbb over the last window, against cos(2 pi fbb t)
 let vi = v(out_i_p) - v(out_i_n)
 let vq = v(out_q_p) - v(out_q_n)
-let wbeat = 2*pi*5e6
-let vi_c = vi*cos(wbeat*time)
-let vi_s = vi*sin(wbeat*time)
-let vq_c = vq*cos(wbeat*time)
-let vq_s = vq*sin(wbeat*time)
+let wbb = 2*pi*fbb
+let vi_c = vi*cos(wbb*time)
+let vi_s = vi*sin(wbb*time)
+let vq_c = vq*cos(wbb*time)
+let vq_s = vq*sin(wbb*time)
 * the window before the last shows how far the run has settled
-let tw0 = tstop - 400e-9
-let tw1 = tstop - 200e-9
+let tw0 = tstop - 2*twin
+let tw1 = tstop - twin
 let tw2 = tstop
 meas tran acc_ic integ vi_c from=$&tw1 to=$&tw2
 meas tran acc_is integ vi_s from=$&tw1 to=$&tw2
@@ -75,17 +88,18 @@ meas tran early_qc integ vq_c from=$&tw0 to=$&tw1
 meas tran early_qs integ vq_s from=$&tw0 to=$&tw1
 meas tran dc_i avg vi from=$&tw1 to=$&tw2
 meas tran dc_q avg vq from=$&tw1 to=$&tw2
-let im2_i_re_uv = acc_ic/100e-9*1e6
-let im2_i_im_uv = -acc_is/100e-9*1e6
-let im2_q_re_uv = acc_qc/100e-9*1e6
-let im2_q_im_uv = -acc_qs/100e-9*1e6
-let early_i_re_uv = early_ic/100e-9*1e6
-let early_i_im_uv = -early_is/100e-9*1e6
-let early_q_re_uv = early_qc/100e-9*1e6
-let early_q_im_uv = -early_qs/100e-9*1e6
+let scale = 2e6/twin
+let bb_i_re_uv = acc_ic*scale
+let bb_i_im_uv = -acc_is*scale
+let bb_q_re_uv = acc_qc*scale
+let bb_q_im_uv = -acc_qs*scale
+let early_i_re_uv = early_ic*scale
+let early_i_im_uv = -early_is*scale
+let early_q_re_uv = early_qc*scale
+let early_q_im_uv = -early_qs*scale
 let dc_i_uv = dc_i*1e6
 let dc_q_uv = dc_q*1e6
-print im2_i_re_uv im2_i_im_uv im2_q_re_uv im2_q_im_uv
+print bb_i_re_uv bb_i_im_uv bb_q_re_uv bb_q_im_uv
 print early_i_re_uv early_i_im_uv early_q_re_uv early_q_im_uv dc_i_uv dc_q_uv
 .endc
 .end

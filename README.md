@@ -78,7 +78,9 @@ Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 | `make layout` | draws the core into `build/layout/core.gds` (`make gds` alone), extracts it with Magic through `signoff extract`, and joins each transistor's fingers into `build/layout/core.pex.spice`, the netlist that the benches simulate |
 | `make layout_plot` | writes `doc/core_layout.png` from the drawn core |
 | `make test` | runs what CI runs: the Python tests, the layout, then `signoff run` on every configuration in `signoff/`, side by side |
-| `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with the extracted core and each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs, side by side) |
+| `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with the extracted core and each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs, three at a time) |
+| `make iip3` | out-of-band IIP3 on transistors at tt with the extracted core, from the in-band gain run and three two-tone levels (`IIP3_LEVELS`, default -35 -30 -25 dBm), appended to `doc/iip3_record.md` (four ngspice runs, three at a time) |
+| `make iip2 IIP2_RUNS="1:16:16 2:16:16"` | IIP2 on transistors at tt with the sign-off's mismatch of each seed at the given trim codes (SEED:CODE_I:CODE_Q), run through `signoff sim benches/records/records.toml` and appended to `doc/iip2_record.md` |
 
 ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Python 3 with pytest, and a Python named by `$PYTHON_EXE` that has the klayout module are needed. `.ci/run` installs pytest.
 
@@ -88,8 +90,8 @@ ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Python 3 with pytest, 
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the levels above (`core`, `tarmix`) |
 | `layout/` | the drawing scripts of the core (`core.py`) and its LO driver (`lo_driver.py`), the configuration that gives Magic's own extraction, and the script of the layout plot |
-| `benches/` | ngspice decks, one per figure group, and in `benches/records/` the decks of recorded make targets |
-| `tarmix/` | Python code: the noise combination, the trim sensitivity record, and the joining of the extracted core's fingers |
+| `benches/` | ngspice decks, one per figure group, and in `benches/records/` the two-tone deck of the recorded make targets with the configuration that runs it under mismatch (`records.toml`) |
+| `tarmix/` | Python code: the noise combination, the trim sensitivity record, the two-tone runs and their intercepts, and the joining of the extracted core's fingers |
 | `tests/` | pytest tests, and the planted fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the receiver (`tarmix.toml`) and of the drawn core (`core.toml`), the copy of the locked limits, and the pending list |
-| `doc/` | design review table, design notes, the trim coupling record and the plot of the core's layout (`core_layout.png`, written by `make layout_plot`) |
+| `doc/` | design review table, design notes, the trim coupling, IIP3 and IIP2 records and the plot of the core's layout (`core_layout.png`, written by `make layout_plot`) |
