@@ -40,6 +40,10 @@ SEEDS = range(1, 11)
 RUNS_PER_SEED = 4
 MOST_JOBS = 3
 
+# the lo's offset at the tia outputs settles with the tia pole after the start, and its slope
+# leaks into a one-period phasor, so both windows are kept clear of the first 400 ns
+TSTOP = "800n"
+
 # a seed's operating point must agree with the mismatch bench's within this, in mV
 DRAW_TOLERANCE_MV = 0.001
 
@@ -666,7 +670,7 @@ def main(argv=None):
         command.add_argument("--core", required=True, help="the extracted core, which make layout writes")
         command.add_argument("--cells", default=os.path.join(ROOT, "cells"))
         command.add_argument("--record", help="markdown file to append the section to")
-        command.add_argument("--tstop", default="600n")
+        command.add_argument("--tstop", default=TSTOP)
         command.add_argument("--gain-dbm", type=float, default=-60)
         command.add_argument("--jobs", type=int, default=MOST_JOBS)
         if name == "iip3":
@@ -677,7 +681,7 @@ def main(argv=None):
             command.add_argument("--model-iip2", action="append", help="SEED:CODE_I:CODE_Q=DBM, once per run")
     command = commands.add_parser("sample")
     command.add_argument("--runs", required=True)
-    command.add_argument("--tstop", default="600n")
+    command.add_argument("--tstop", default=TSTOP)
     args = parser.parse_args(argv)
     try:
         if args.command == "sample":

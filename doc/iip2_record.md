@@ -1,6 +1,6 @@
 # IIP2 on transistors with mismatch
 
-The IIP2 left by switch mismatch is measured on transistors at the typical corner with the core simulated from its extraction, at given seeds of the sign-off's mismatch and given trim codes. Two tones 190 and 195 MHz below the 2.14 GHz LO at -30 dBm each are applied from time zero through 50 ohm, and the IM2 at 5 MHz is read at each differential output as a phasor over one period of 5 MHz (200 ns) that ends at the end of the 600 ns run. The period before it gives the settling. The deck is the one of `make iip3` and `make trim_coupling`.
+The IIP2 left by switch mismatch is measured on transistors at the typical corner with the core simulated from its extraction, at given seeds of the sign-off's mismatch and given trim codes. Two tones 190 and 195 MHz below the 2.14 GHz LO at -30 dBm each are applied from time zero through 50 ohm, and the IM2 at 5 MHz is read at each differential output as a phasor over one period of 5 MHz (200 ns) that ends at the end of the 800 ns run. The period before it gives the settling, and the IIP3 record explains the run's length. The deck is the one of `make iip3` and `make trim_coupling`.
 
 Each path's IM2 is referred to the input through that path's in-band gain without mismatch (one tone at -60 dBm 5 MHz below the LO, as in the IIP3 record), and IIP2 = 2 P_in - P_IM2,in. The gain run of `make iip3` at the same revision is reused when its deck and every file that the deck includes are unchanged, and it is run again otherwise.
 
