@@ -180,20 +180,25 @@ def write_sampled(folder, params, header, netlist):
 
 
 def inputs_digest(folder):
-    """Digest of a run's deck and of every file that it includes."""
+    """Digest of a run's deck and of every file that it includes, as they are now."""
     digest = hashlib.sha256()
-    with open(os.path.join(folder, "run.sp"), "rb") as deck:
-        text = deck.read()
-    digest.update(text)
-    for path in re.findall(rb"^\.include\s+(\S+)", text, re.M):
-        with open(os.path.join(folder, path.decode()), "rb") as included:
-            digest.update(included.read())
+    try:
+        with open(os.path.join(folder, "run.sp"), "rb") as deck:
+            text = deck.read()
+        digest.update(text)
+        for path in re.findall(rb"^\.include\s+(\S+)", text, re.M):
+            with open(os.path.join(folder, path.decode()), "rb") as included:
+                digest.update(included.read())
+    except OSError as error:
+        raise TwoToneError(f"cannot read the inputs of {folder}: {error}") from None
     return digest.hexdigest()
 
 
 # runs
 
 def run_ngspice(folder):
+    with open(os.path.join(folder, "run.inputs"), "w") as out:
+        out.write(inputs_digest(folder) + "\n")
     start = time.monotonic()
     with open(os.path.join(folder, "run.log"), "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -244,17 +249,17 @@ def run_all(folders, jobs):
 def prepare_gain(tag, dbm, tstop, cells, core, fresh):
     """The in-band gain run's folder, with the earlier result if it ran the same inputs."""
     folder = os.path.join(RECORDS, "gain", tag)
-    old = None
-    if not fresh and os.path.exists(os.path.join(folder, "run.sp")):
-        old = inputs_digest(folder)
     write_typical(folder, {**GAIN_TONE, "dbm1": dbm, "tstop": tstop}, cells, core)
-    if old == inputs_digest(folder):
-        try:
-            read_time(folder)
-            return folder, read_run(folder)
-        except TwoToneError:
-            pass
-    return folder, None
+    if fresh:
+        return folder, None
+    try:
+        with open(os.path.join(folder, "run.inputs")) as stored:
+            if stored.read().strip() != inputs_digest(folder):
+                return folder, None
+        read_time(folder)
+        return folder, read_run(folder)
+    except (OSError, TwoToneError):
+        return folder, None
 
 
 # figures
@@ -548,17 +553,17 @@ def iip2_section(tag, revision, tstop, gain_dbm, gain, runs, results, folders, d
         for name, (own, bench, difference) in draw_check(result, draws[run[0]], run[1], run[2]).items():
             largest = max(largest, abs(difference))
             lines.append(f"| {run[0]} | {run[1]} | {run[2]} | {name} | {own:+.5f} | {bench:+.5f}"
-                         f" | {1000 * difference:+.3f} |")
+                         f" | {1000 * difference:+.2g} |")
     compared = any(not isinstance(results[run], str) for run in runs)
     matched = compared and largest <= DRAW_TOLERANCE_MV
     if not compared:
         verdict = "No run was read, so the draws were not compared with the mismatch bench's."
     elif matched:
-        verdict = (f"Every operating-point figure agrees with the mismatch bench's within {1000 * largest:.3f} uV,"
+        verdict = (f"Every operating-point figure agrees with the mismatch bench's within {1000 * largest:.2g} uV,"
                    f" inside {1000 * DRAW_TOLERANCE_MV:g} uV, so each seed drew the sign-off's mismatch.")
     else:
         verdict = (f"The draws do not match the sign-off's. A figure differs from the mismatch bench's by"
-                   f" {1000 * largest:.3f} uV, more than {1000 * DRAW_TOLERANCE_MV:g} uV.")
+                   f" {1000 * largest:.3g} uV, more than {1000 * DRAW_TOLERANCE_MV:g} uV.")
     lines += ["", verdict, ""]
     failed = any(isinstance(results[run], str) for run in runs) or not gains or not matched
     return "\n".join(lines), figures, failed

@@ -326,7 +326,7 @@ def test_iip2_section_reports_other_draws(tmp_path):
     gain, runs, results, folders, draws = iip2_case(tmp_path, 0.05)
     text, _, failed = two_tone.iip2_section("t", "r", "600n", -60, gain, runs, results, folders, draws, {})
     assert failed
-    assert "do not match" in text and "+50.000" in text
+    assert "do not match" in text and "+50 |" in text
 
 
 def test_iip2_section_with_a_failed_run(tmp_path):
@@ -335,3 +335,21 @@ def test_iip2_section_with_a_failed_run(tmp_path):
     text, figures, failed = two_tone.iip2_section("t", "r", "600n", -60, gain, runs, results, folders, draws, {})
     assert failed and not figures
     assert "failed: no run log" in text
+
+
+def test_gain_run_is_reused_only_with_the_same_inputs(tmp_path, monkeypatch):
+    monkeypatch.setattr(two_tone, "RECORDS", str(tmp_path))
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for name in two_tone.BLOCKS + ("tarmix",):
+        (cells / f"{name}.spice").write_text(f"* {name}\n")
+    core = tmp_path / "core.pex.spice"
+    core.write_text("* core\n")
+    folder = fake_ngspice(tmp_path, monkeypatch, f"cat {CASE}\n")
+    prepare = lambda fresh: two_tone.prepare_gain("tag", -60, "800n", str(cells), str(core), fresh)
+    folder, earlier = prepare(fresh=True)
+    assert earlier is None
+    two_tone.run_ngspice(folder)
+    assert prepare(fresh=False)[1].last[1] == complex(0.3, 4.0)
+    (cells / "tia.spice").write_text("* tia, changed\n")
+    assert prepare(fresh=False)[1] is None

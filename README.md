@@ -63,6 +63,8 @@ The drawn core has its own sign-off, `signoff/core.toml`, on the core alone from
 
 The trim DACs' cross effect on the other path's IM2 is 0.095 of their own effect at tt on the extracted core, against 0.24 on the schematic and 1.65 in the first release (`make trim_coupling`, recorded in `doc/trim_coupling.md`). The drawn core adds an IM2 of 3.6 uV per path at mid-scale, about 1.4 codes of trim.
 
+On transistors at tt with the extracted core, the out-of-band IIP3 is 1.62 dBm on the worse path (`make iip3` on revision 10f0e58, recorded in `doc/iip3_record.md`). The product rose by 2.88 to 2.91 dB per dB over -35 to -25 dBm per tone. Products are referred to the input through the in-band gain 5 MHz below the LO, 30.6 dB per path, which is 4.4 dB below the gain bench's 35.05 dB with the tone at the LO. Untrimmed (codes 16, 16), the IIP2 is 53.16 dBm at seed 1 and 53.14 dBm at seed 2 on the worse path (`make iip2`, recorded in `doc/iip2_record.md`), and each run drew exactly the sign-off's mismatch of its seed. The rows iip3 and iip2 are judged on the model, which is not built yet.
+
 The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`). Rows of the specification for the model, the trim search and its logic are not built yet.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
