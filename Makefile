@@ -3,7 +3,7 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/trim_search/base/6_final.gds
 RECEIVER_BENCHES := gain dcop s11 noise tia_loop buffer_loop startup tia_restart
 DESIGN_BENCHES := lnta_block
 
-.PHONY: all typical test pytest signoff trim_coupling crossed crossed_record gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
+.PHONY: all typical test pytest signoff trim_coupling iip3 iip2 crossed crossed_record plots gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
 
 all: typical
 
@@ -12,10 +12,30 @@ typical: $(RECEIVER_BENCHES)
 $(RECEIVER_BENCHES) $(DESIGN_BENCHES):
 	signoff sim signoff/tarmix.toml $@ --corner tt
 
-# two-tone trim sensitivities on transistors at tt with the extracted core, appended to the record
-COUPLING_TAG ?= $(shell git rev-parse --short HEAD)-extracted
+# two-tone records on transistors at tt with the extracted core, each appended to its document
+RECORD_TAG ?= $(shell git rev-parse --short HEAD)-extracted
+COUPLING_TAG ?= $(RECORD_TAG)
+IIP3_LEVELS ?= -35 -30 -25
+IIP2_RUNS ?=
+MODEL_IIP3_DBM ?=
+MODEL_IIP2 ?=
+
 trim_coupling: layout
 	python3 -m tarmix.coupling --tag $(COUPLING_TAG) --core build/layout/core.pex.spice --record doc/trim_coupling.md
+
+iip3: layout
+	python3 -m tarmix.two_tone iip3 --tag $(RECORD_TAG) --core build/layout/core.pex.spice \
+		--levels $(IIP3_LEVELS) $(if $(MODEL_IIP3_DBM),--model-iip3-dbm $(MODEL_IIP3_DBM)) --record doc/iip3_record.md
+
+# runs as SEED:CODE_I:CODE_Q, e.g. IIP2_RUNS="1:16:16 2:16:16", and model figures as SEED:CODE_I:CODE_Q=DBM
+iip2: layout
+	$(if $(strip $(IIP2_RUNS)),,$(error IIP2_RUNS names no run, e.g. IIP2_RUNS="1:16:16 2:16:16"))
+	python3 -m tarmix.two_tone iip2 --tag $(RECORD_TAG) --core build/layout/core.pex.spice \
+		--runs "$(IIP2_RUNS)" $(foreach model,$(MODEL_IIP2),--model-iip2 $(model)) --record doc/iip2_record.md
+
+# the datasheet's plots, from the block runs and figures that the last signoff run of tarmix.toml left in build/
+plots:
+	python3 -m tarmix.datasheet_plots
 
 test: pytest layout signoff
 

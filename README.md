@@ -63,7 +63,9 @@ The drawn core has its own sign-off, `signoff/core.toml`, on the core alone from
 
 The trim DACs' cross effect on the other path's IM2 is 0.095 of their own effect at tt on the extracted core, against 0.24 on the schematic and 1.65 in the first release (`make trim_coupling`, recorded in `doc/trim_coupling.md`). The drawn core adds an IM2 of 3.6 uV per path at mid-scale, about 1.4 codes of trim.
 
-The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`). Rows of the specification for the model and the trim search are not built yet.
+On transistors at tt with the extracted core, the out-of-band IIP3 is 1.62 dBm on the worse path (`make iip3` on revision 10f0e58, recorded in `doc/iip3_record.md`). The product rose by 2.88 to 2.91 dB per dB over -35 to -25 dBm per tone. Products are referred to the input through the in-band gain 5 MHz below the LO, 30.6 dB per path, which is 4.4 dB below the gain bench's 35.05 dB with the tone at the LO. Untrimmed (codes 16, 16), the IIP2 is 53.16 dBm at seed 1 and 53.14 dBm at seed 2 on the worse path (`make iip2`, recorded in `doc/iip2_record.md`), and each run drew exactly the sign-off's mismatch of its seed.
+
+The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`).
 
 The short benches were also run once outside CI at eight corners that cross process, supply, temperature and passives inside the specified ranges (`make crossed`, recorded in `doc/crossed_corners.md`). Signoff gives every measured row there as met except the peak switch gate voltage, which reads 1.686 V at ss_cold_high and 1.657 V at sf_cold_high_wcs against its limit of 1.6 V, because the slow NMOS threshold at -30 C raises vgb under the LO swing of the 1.32 V supply. The gain at those two corners is 34.86 and 35.00 dB. At ss_cold, ss_cold_high, ss_cold_low_bcs and sf_cold_high_wcs ngspice reaches the initial solution of the restart bench only by its transient fallback, which drops the held outputs, so the restart figure there tests no recovery.
 
@@ -121,7 +123,9 @@ When both paths are searched at once, each path's early decisions are made while
 | `make test` | runs what CI runs: the Python tests, the layout, then `signoff run` on every configuration in `signoff/`, side by side |
 | `make flow` | takes the trim search logic (`rtl/trim_search.sv`) through the kit's OpenROAD flow into `build/flow/` on two cores, from a clean start |
 | `make flow_plot` | writes `doc/trim_logic_layout.png` from the routed trim search logic of the last `make flow` |
-| `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with the extracted core and each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs, side by side) |
+| `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with the extracted core and each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs, three at a time) |
+| `make iip3` | out-of-band IIP3 on transistors at tt with the extracted core, from the in-band gain run and three two-tone levels (`IIP3_LEVELS`, default -35 -30 -25 dBm), appended to `doc/iip3_record.md` (four ngspice runs, three at a time) |
+| `make iip2 IIP2_RUNS="1:16:16 2:16:16"` | IIP2 on transistors at tt with the sign-off's mismatch of each seed at the given trim codes (SEED:CODE_I:CODE_Q), run through `signoff sim benches/records/records.toml` and appended to `doc/iip2_record.md` |
 | `make crossed` | the short benches once at the crossed corners of `benches/records/crossed_corners.toml`, and the gain bench at the corners named by `CROSSED_GAIN`, into `build/crossed/`, then `make crossed_record` (about 30 minutes, three ngspice runs at a time) |
 | `make crossed_record` | rewrites `doc/crossed_corners.md` from the runs already in `build/crossed/`: signoff's own tables of each run, the values at each corner beside the rows' limits, and the rows that signoff gives as missed or not measured |
 
@@ -135,8 +139,8 @@ ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Icarus Verilog, Python
 | `rtl/` | the trim search logic in SystemVerilog |
 | `layout/` | the drawing scripts of the core (`core.py`) and its LO driver (`lo_driver.py`), the configuration that gives Magic's own extraction, and the script of the layout plots |
 | `flow/` | the OpenROAD flow of the trim search logic: its configuration, constraints, clock tree step, track and routing settings, and the scripts that time the routed design at one Liberty corner and check its routing |
-| `benches/` | ngspice decks, one per figure group, and in `benches/records/` the decks and configurations of recorded make targets |
-| `tarmix/` | Python code: the noise combination, the trim sensitivity and crossed-corner records, the joining of the extracted core's fingers, the IM2 map, the production tester's model, and the runners of the trim search, the logic bench and the flow bench |
+| `benches/` | ngspice decks, one per figure group, the model's block runs in `benches/model/`, and in `benches/records/` the two-tone deck and the configurations of recorded make targets |
+| `tarmix/` | Python code: the model with its gain, model and trim benches, the noise combination, the trim sensitivity, two-tone and crossed-corner records, the joining of the extracted core's fingers, the IM2 map, the production tester's model, and the runners of the trim search, the logic bench and the flow bench |
 | `tests/` | pytest tests with their inputs in `tests/cases/`, the logic testbench and reset test in `tests/logic/`, and the planted fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the receiver (`tarmix.toml`) and of the drawn core (`core.toml`), the copy of the locked limits, and the pending list |
-| `doc/` | design review table, design notes, the trim coupling and crossed-corner records, and the plot of the core's layout (`core_layout.png`, written by `make layout_plot`) |
+| `doc/` | the datasheet, the trim procedure, the design review table, design notes, the trim coupling, IIP3, IIP2 and crossed-corner records, the attempts on the held-code IIP2, and the plots |
