@@ -84,7 +84,7 @@ def main(argv=None):
     note = f"from the sign-off run of revision {args.tag}"
     figures = rows(os.path.join(args.run, "values.csv"))
 
-    # gain across the band, lo at the band's centre
+    # conversion gain against the tone's offset from the lo at 2.14 ghz
     offsets = np.arange(-30e6, 30e6 + 1, 5e6)
     plot, axis = plt.subplots(figsize=(5.2, 3.4))
     for corner in CORNERS:
@@ -92,13 +92,12 @@ def main(argv=None):
         figures_at = model.Figures(rx)
         dc = figures_at.gain_db()
         gain = [dc if f == 0 else 20 * np.log10(figures_at.inband_gain(f).min()) for f in offsets]
-        axis.plot((model.F_LO + offsets) / 1e9, gain, marker="o", ms=3, color=COLOURS[corner], label=corner)
-    axis.axhline(25, color="grey", ls="--", lw=1, label="limit")
-    axis.set_xlabel("RF frequency (GHz), LO at 2.14 GHz")
+        axis.plot(offsets / 1e6, gain, marker="o", ms=3, color=COLOURS[corner], label=corner)
+    axis.set_xlabel("RF tone from the 2.14 GHz LO (MHz)")
     axis.set_ylabel("conversion gain (dB, from EMF/2)")
-    axis.set_title("Gain across the band, model", fontsize=10)
+    axis.set_title("Conversion gain against offset, model", fontsize=10)
     axis.legend(fontsize=7, ncol=2)
-    save(plot, os.path.join(args.out, "gain_band.png"), note)
+    save(plot, os.path.join(args.out, "gain_offset.png"), note)
 
     # noise figure per corner
     plot, axis = plt.subplots(figsize=(4.2, 3.0))

@@ -27,7 +27,7 @@ Tarmix is a SAW-less current-mode receive downconverter hard macro for the 2110 
 
 The core (both mixers and the four LO drivers with their Cc, Rb and freeze pulls) is drawn, and every figure of the receiver simulates it from its layout extraction (wiring capacitance only, each transistor's fingers joined). The LNTA, the TIAs, the bias and the trim DACs are still schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic. Each figure names its bench (a deck in `benches/`) and corner. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
-All figures below come from the `.ci/run` of revision 6c7217b in a fresh clone with an empty HOME on 2026-12-20, read from its `spec/values.csv`.
+All figures below come from the `.ci/run` of revision 206091d in a fresh clone with an empty HOME on 2026-12-20, read from its `spec/values.csv` and from the logs of its command benches. The transistor figures are the same as in the run of revision 6c7217b, the first with the drawn core.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -45,6 +45,23 @@ All figures below come from the `.ci/run` of revision 6c7217b in a fresh clone w
 | peak switch gate voltage (V) | at most 1.6 | 1.474 | 1.383 | 1.457 | 1.554 | dcop |
 | trim step scaled to 1.2 V (mV) | 0.45 to 0.55 | 0.500 | 0.500 | 0.494 | 0.502 | dcop |
 | TIA common mode from vcm after release from the supply (mV) | at most 20 | 3.14 | 3.67 | 4.07 | 2.93 | tia_restart |
+| model gain less transistor gain (dB) | at most 1 | 0.07 | 0.09 | 0.08 | 0.05 | gain |
+| out-of-band IIP3, model, worse path (dBm) | at least -10 | 0.53 | -4.59 | -2.23 | 2.30 | model |
+| slope of the model's IM3 over -40 to -30 dBm (dB/dB) | 3 within 0.2 | 2.938 | 2.885 | 2.876 | 2.978 | model |
+| baseband pole, model (MHz) | 2.5 to 6 | 3.73 | 3.02 | 3.00 | 4.73 | model |
+
+The model (`tarmix/model.py`) is built at each bench's own corner from block runs of the receiver (`benches/model/`), and the switches set its IIP3 at every corner (1.25 dBm alone at tt, against 10.15 dBm for the LNTA, 10.02 dBm for the TIA input pairs and 13.80 dBm for the TIA output stages).
+
+The trim bench searches each of the 10 seeds with the RTL around the model at tt, in the order of `doc/trim_procedure.md`, and holds the codes at the other corners.
+
+| figure | limit | worst of 10 seeds | bench |
+|---|---|---|---|
+| IIP2 after trim at tt, model, worse path (dBm) | at least 50 (60, stretch) | 58.1 (seed 4) | trim |
+| IIP2 untrimmed, codes 16 (dBm) | printed | 46.1 (seed 4) | trim |
+| IIP2 with the code held, worst other corner (dBm) | at least 50, pending | 42.0 (seed 4, ss_hot) | trim |
+| searched code from the best code in range (codes) | at most 1.5 | 0.93 (seed 1) | trim |
+
+Held at the other corners, the trimmed code misses +50 dBm for 4 of the 10 seeds, and the row stands in `signoff/pending` with three recorded attempts in `doc/attempts`. The trim search logic fails 0 checks of its testbench, leaves 0 outputs unknown after reset, and routes through the OpenROAD flow with 0 violations, 6.107 ns of setup slack and 0.112 ns of hold slack (bench `flow`, 1457 cells). The datasheet (`doc/datasheet.md`) gives every figure per corner with its plots.
 
 The mismatch bench runs at tt with 10 fixed seeds (seed N is sample N). Its two standalone switch quads are the mixer's schematic.
 
@@ -63,7 +80,7 @@ The drawn core has its own sign-off, `signoff/core.toml`, on the core alone from
 
 The trim DACs' cross effect on the other path's IM2 is 0.095 of their own effect at tt on the extracted core, against 0.24 on the schematic and 1.65 in the first release (`make trim_coupling`, recorded in `doc/trim_coupling.md`). The drawn core adds an IM2 of 3.6 uV per path at mid-scale, about 1.4 codes of trim.
 
-On transistors at tt with the extracted core, the out-of-band IIP3 is 1.62 dBm on the worse path (`make iip3` on revision 10f0e58, recorded in `doc/iip3_record.md`). The product rose by 2.88 to 2.91 dB per dB over -35 to -25 dBm per tone. Products are referred to the input through the in-band gain 5 MHz below the LO, 30.6 dB per path, which is 4.4 dB below the gain bench's 35.05 dB with the tone at the LO. Untrimmed (codes 16, 16), the IIP2 is 53.16 dBm at seed 1 and 53.14 dBm at seed 2 on the worse path (`make iip2`, recorded in `doc/iip2_record.md`), and each run drew exactly the sign-off's mismatch of its seed.
+On transistors at tt with the extracted core, the out-of-band IIP3 is 1.62 dBm on the worse path (`make iip3` on revision 10f0e58, recorded in `doc/iip3_record.md`). The product rose by 2.88 to 2.91 dB per dB over -35 to -25 dBm per tone. Products are referred to the input through the in-band gain 5 MHz below the LO, 30.6 dB per path, which is 4.4 dB below the gain bench's 35.05 dB with the tone at the LO. Untrimmed (codes 16, 16), the IIP2 is 53.16 dBm at seed 1 and 53.14 dBm at seed 2 on the worse path (`make iip2`, recorded in `doc/iip2_record.md`), against 57.0 and 51.2 dBm on the model, and each run drew exactly the sign-off's mismatch of its seed. The model's IIP3 at tt is 0.53 dBm, 1.1 dB below the transistors'.
 
 The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`).
 
@@ -120,6 +137,7 @@ When both paths are searched at once, each path's early decisions are made while
 | `make lnta_block` | the LNTA's own transconductance, headroom and noise with bench stand-ins for its bias and load, a design bench that no row uses |
 | `make layout` | draws the core into `build/layout/core.gds` (`make gds` alone), extracts it with Magic through `signoff extract`, and joins each transistor's fingers into `build/layout/core.pex.spice`, the netlist that the benches simulate |
 | `make layout_plot` | writes `doc/core_layout.png` from the drawn core |
+| `make plots` | writes the datasheet's plots (`doc/gain_offset.png`, `nf_corners.png`, `im3_slope.png`, `iip2_code.png`) from the block runs and figures that the last `signoff run signoff/tarmix.toml` left in `build/`, with no new simulation |
 | `make test` | runs what CI runs: the Python tests, the layout, then `signoff run` on every configuration in `signoff/`, side by side |
 | `make flow` | takes the trim search logic (`rtl/trim_search.sv`) through the kit's OpenROAD flow into `build/flow/` on two cores, from a clean start |
 | `make flow_plot` | writes `doc/trim_logic_layout.png` from the routed trim search logic of the last `make flow` |

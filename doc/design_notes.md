@@ -142,3 +142,29 @@ The model (`tarmix/model.py`) solves the mixer as a periodically time-varying ne
 **Switch current split.** Each switch's channel current is taken as t(vg, vd) - t(vg, vs), from one sweep of the drain with the source held at vcm. With the source 0.1 V up, the split is off by up to 9.8% of the largest current at tt and 14.5% at ss_cold over drain swings of 0.3 V (printed as `model.switch_split_error_pct`). The IIP3 of the model still agrees with the transistors within about 1 dB at tt (`doc/iip3_record.md`).
 
 **Planted fault.** Three slips were tried first as the model's planted fault, each in a scratch copy with the model bench at tt. The TIA's input capacitor at a hundredth of its size moved IIP3 from +0.9 to -1.7 dBm, the LNTA's degeneration coil at a tenth to -4.1 dBm, and the LNTA's cascode at a tenth of its width to -2.0 dBm. None fails the specification's -10 dBm, because the switches set the IIP3 and the LNTA and TIA have margin. The planted slip gives the feedback capacitors the Miller capacitors' size, which moves the model's baseband pole from 3.9 to 23 MHz and fails the pole row.
+
+**Trim bench time.** The trim bench builds the model four times for every seed, once at tt to search and once at each other corner to hold the code, so ten seeds take about 40 builds. The first DC grids (20,000 points in the switch table alone, each an operating point of the whole receiver) took 190 s for the switch deck. The grids were made coarser where the model's figures did not move (the switch table 81 by 31 points, the TIA output stages 13 by 11, the LNTA 41 by 11), and each AC source became one analysis from DC with the mixer ports held at their operating point, in place of two with ports driven through 1 F, because every analysis recomputes the operating point and at ff_cold that took gmin stepping each time. In a CI run that shared the machine with other simulations, one seed did not finish within the bench's 40 minutes, and the bench now has 60.
+
+## Trim search logic
+
+**Yosys and the return statement.** Yosys's own Verilog reader stopped with a syntax error at the `return` of a function in `rtl/trim_search.sv`. The flow reads the RTL through slang (`SYNTH_HDL_FRONTEND = slang`), and the RTL is unchanged.
+
+**Icarus and enum assignments.** Icarus refused a conditional expression of two enum values assigned to the state register ("requires an explicit cast"). It is written as an if and an else.
+
+**Slow cocotb clock.** cocotb 2.1 drove the clock from Python, and writes that waited for the read-write phase cost about 50 us a clock, so one search took minutes. The testbench uses the simulator's own clock, writes at the falling edge without delay, and follows the trim codes by value change. A clock costs about 17 us and a production search about 6 s.
+
+**Both paths at once.** With a cross effect of 0.25 of the own effect and zeros at 16.5 (I) and 3.5 (Q), a search of both paths at once ended with I 1.5 codes from its zero, because Q's early trial codes moved the zero that I's first decisions saw. Searches of one path at a time in the order I, Q, I, Q reached both zeros, and the trim procedure uses that order.
+
+## Records on transistors
+
+**Two-tone windows.** The LO starts at time zero, and the offset it brings to the TIA outputs settles with the TIA pole. Until it has, its slope leaks into a one-period phasor, so in 600 ns runs the window from 200 to 400 ns read 92, 30 and 10% away from the last one at -35, -30 and -25 dBm. The two-tone records run for 800 ns with windows at 400 to 600 and 600 to 800 ns, and a 1600 ns run showed the last window within 0.4% of the settled IM3.
+
+**A slow mode.** With the LO and tones running, vcm and the balun's centre tap still move by about 0.1 mV every 100 ns at 1.4 us. It moves the IM3 by about 0.3% a microsecond, which does not matter to the figures, but its cause was not found.
+
+## Crossed corners
+
+The short benches were run once at eight corners that cross the locked ones (`doc/crossed_corners.md`). Two cases failed, and neither is fixed in this release.
+
+**Gate peak at slow NMOS, -30 C and 1.32 V.** The switch gates peak at 1.686 V at ss and 1.657 V at sf, against the 1.6 V of `switch_gate_peak`. vgb follows the replica switch's threshold, which is highest for slow NMOS at -30 C, and the 1.32 V LO swing rides on it. The locked corners pair the slow process with 1.08 V, so they never showed it. A trial that held the replica's source at VDD/12 in place of VDD/6 brought the peaks to 1.567 and 1.542 V, but cost 1.5 dB of gain at ss_hot (33.04 to 31.51 dB), and it was not applied. The case stands in `signoff/pending`.
+
+**Restart bench at cold slow corners.** The restart bench holds the TIA nodes at the supply with `.ic`, but at ss and sf with -30 C, and at the locked ss_cold, ngspice reaches the initial solution only through its transient fallback, which drops the hold. The outputs then start 3.5 to 4.1 mV from vcm, so the figure there shows no recovery. A trial hold through 1 ohm that fades out between 1 and 2 ns started the outputs 0.66 to 0.79 V away and recovered in 21 to 29 ns. An ideal switch in place of the fade stopped on a too small time step. The case stands in `signoff/pending`.

@@ -24,7 +24,7 @@ The envelope must be locked to the sample clock, and the sample count must be a 
 |---|---|---|
 | RISING (parameter) | 1 | the IM2 at each output rises with that path's code |
 | sample_count | 65536 | 64 envelope periods a step |
-| settle_count | 256 | 4.2 us, about 100 time constants of the 3.9 MHz baseband pole |
+| settle_count | 256 | 4.2 us, about 100 time constants of the 3.7 MHz baseband pole |
 
 ## Sequence
 
@@ -38,11 +38,11 @@ The envelope must be locked to the sample clock, and the sample count must be a 
 8. With the codes held, capture 65536 samples of each path and measure its residual IM2, as below.
 9. Store the codes in the fuses. At power-up the system pulses `load` with `load_i` and `load_q` from the fuses.
 
-Each search takes 5 x (256 + 65536 + 3) clocks, and the four searches take 1,315,900 clocks, 21.4 ms. Each DAC moves the other path's IM2 by 0.06 to 0.07 of its own effect (model, tt), so the first search of path I is made with path Q at mid-scale and is off by up to one code once Q has moved. The repeated searches remove that error. The trim bench runs this same sequence on the RTL around the model for every seed.
+Each search takes 5 x (256 + 65536 + 3) clocks, and the four searches take 1,315,900 clocks, 21.4 ms. Each DAC moves the other path's IM2 by 0.095 of its own effect on transistors at tt (`doc/trim_coupling.md`), and by 0.01 to 0.02 on the model. The first search of path I is made with path Q at mid-scale, so once Q has moved by up to 16 codes, I can be 1.5 codes from its zero. The repeated searches remove that error. The trim bench runs this same sequence on the RTL around the model for every seed.
 
 ## Residual IM2 and the pass rule
 
-The residual of a path is the mean of its samples while the blocker is on less their mean while it is off, over 64 envelope periods at the held codes, converted to volts at the output. The logic forms the same sum for its decisions, but does not report it, so the tester takes it from the captured samples. On the model at tt the step moves 20 to 24 uV per code of that path's own code with a -20 dBm blocker. The noise of the sum is about 0.05 codes rms with 100 uV rms of output noise, so the search resolves one code with margin.
+The residual of a path is the mean of its samples while the blocker is on less their mean while it is off, over 64 envelope periods at the held codes, converted to volts at the output. The logic forms the same sum for its decisions, but does not report it, so the tester takes it from the captured samples. On the model at tt the step moves 20 to 25 uV per code of that path's own code with a -20 dBm blocker. The noise of the sum is about 0.05 codes rms with 100 uV rms of output noise, so the search resolves one code with margin.
 
 A receiver passes when both codes lie between 1 and 30 and each path's residual step is at most 30 uV. A code at 0 or 31 means that the zero of that path's IM2 lies outside the trim range. A step of 30 uV corresponds to an IIP2 near +70 dBm at typical (a single blocker's step is half the two-tone product at the same power, and -20 dBm blockers with a +50 dBm IIP2 would give a step near 285 uV). The margin of about 20 dB over the specification's +50 dBm covers the move of the IM2 zero when the held code meets another corner, which the trim bench shows per seed as `trim.iip2_held_dbm`.
 
@@ -50,8 +50,8 @@ A receiver passes when both codes lie between 1 and 30 and each path's residual 
 
 | figure | value | source |
 |---|---|---|
-| own effect of each DAC on its path's step, -20 dBm blocker | 20 to 24 uV per code | trim bench, model at tt |
-| cross effect over own effect | 0.06 to 0.07 | trim bench, model at tt |
+| own effect of each DAC on its path's step, -20 dBm blocker | 20 to 25 uV per code | trim bench, model at tt, run of revision 206091d |
+| cross effect over own effect | 0.095 | `make trim_coupling`, transistors at tt |
 | DAC step at 1.2 V | 0.50 mV per code | dcop, transistors |
-| baseband pole | 3.9 MHz at tt | model bench |
+| baseband pole | 3.7 MHz at tt | model bench, run of revision 206091d |
 | output noise of a path over the ADC's band | about 100 uV rms | estimate from the noise figure at tt and the pole |

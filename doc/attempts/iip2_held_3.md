@@ -11,4 +11,4 @@ The change was made in cells/tia.spice of a scratch copy of revision 2a95b9c (`x
 
 Seed 1 gains 2.3 dB held and seed 2 nothing. Doubling the capacitor costs 30 pF of MIM per TIA and lowers the loop's feedback factor, and it does not reach the seeds that miss. The change was not kept.
 
-The held figure is set by the IM2 balance moving between corners: the switches' IM2 per code at ss_hot is 2.2 times that at tt (seed 2), and the TIA pairs' IM2 moves by a factor of up to 2.5 between corners, while the code that cancels their sum is searched once at tt. Within this architecture a held code meets +50 dBm at every corner for seven of ten seeds. Meeting it for all would need the trim searched per corner or a TIA whose input pairs make far less IM2 than the switches, which is a change of the architecture.
+The held figure is set by the IM2 balance moving between corners: the switches' IM2 per code at ss_hot is 2.2 times that at tt (seed 2), and the TIA pairs' IM2 moves by a factor of up to 2.5 between corners, while the code that cancels their sum is searched once at tt. Within this architecture a held code meets +50 dBm at every corner for six of the ten seeds (the run of revision 206091d, in which seed 1 held 49.3 dBm). Meeting it for all would need the trim searched per corner or a TIA whose input pairs make far less IM2 than the switches, which is a change of the architecture.
