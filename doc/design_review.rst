@@ -127,7 +127,7 @@ F5 is serious and the others are minor.
      - The same revision took 7 min 12 s of CI on one 8-core machine and 18 min 16 s on another.
      - minor
      - ``.ci/run`` prints its wall time and the CPU time of every process it waited for. Long sweeps stay in recorded make targets (``make trim_coupling``).
-     - The times of each release's fresh-clone CI run, recorded in ``doc/design_notes.md``.
+     - The times of each release's fresh-clone CI run, recorded in ``doc/design_notes.md``. The run of the third release took 35 min 10 s, over the 30 minutes aimed at, and stands in ``signoff/pending`` (``ci-time``).
    * - F3
      - The switch gate peaks at 1.558 V at ff_cold against the project's 1.6 V row, and drawn parasitics will change the coupling ratio.
      - minor

@@ -80,7 +80,7 @@ The drawn core has its own sign-off, `signoff/core.toml`, on the core alone from
 
 The trim DACs' cross effect on the other path's IM2 is 0.095 of their own effect at tt on the extracted core, against 0.24 on the schematic and 1.65 in the first release (`make trim_coupling`, recorded in `doc/trim_coupling.md`). The drawn core adds an IM2 of 3.6 uV per path at mid-scale, about 1.4 codes of trim.
 
-On transistors at tt with the extracted core, the out-of-band IIP3 is 1.62 dBm on the worse path (`make iip3` on revision 10f0e58, recorded in `doc/iip3_record.md`). The product rose by 2.88 to 2.91 dB per dB over -35 to -25 dBm per tone. Products are referred to the input through the in-band gain 5 MHz below the LO, 30.6 dB per path, which is 4.4 dB below the gain bench's 35.05 dB with the tone at the LO. Untrimmed (codes 16, 16), the IIP2 is 53.16 dBm at seed 1 and 53.14 dBm at seed 2 on the worse path (`make iip2`, recorded in `doc/iip2_record.md`), against 57.0 and 51.2 dBm on the model, and each run drew exactly the sign-off's mismatch of its seed. The model's IIP3 at tt is 0.53 dBm, 1.1 dB below the transistors'.
+On transistors at tt with the extracted core, the out-of-band IIP3 is 1.62 dBm on the worse path (`make iip3` on revision 10f0e58, recorded in `doc/iip3_record.md`). The product rose by 2.88 to 2.91 dB per dB over -35 to -25 dBm per tone. Products are referred to the input through the in-band gain 5 MHz below the LO, 30.6 dB per path, which is 4.4 dB below the gain bench's 35.05 dB with the tone at the LO. Untrimmed (codes 16, 16), the IIP2 is 53.16 dBm at seed 1 and 53.14 dBm at seed 2 on the worse path (`make iip2`, recorded in `doc/iip2_record.md`), against 57.0 and 51.2 dBm on the model, and each run drew exactly the sign-off's mismatch of its seed. At the codes that the search found on the model, seed 2 reads 52.80 dBm and seed 4 43.17 dBm on transistors (revision 206091d), 11 and 15 dB below the model, because the model takes each switch's mismatch as one gate offset. Split into threshold and current factor it agrees within 6 dB (`doc/design_notes.md`), and that split is still to go into the model (`signoff/pending`). The model's IIP3 at tt is 0.53 dBm, 1.1 dB below the transistors'.
 
 The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`).
 

@@ -118,8 +118,11 @@ On transistors at tt with each seed's own mismatch, the records of `make iip2` (
 |---|---|---|---|---|
 | 1 | 16, 16 | 53.16 | 57.0 | revision 10f0e58 |
 | 2 | 16, 16 | 53.14 | 51.2 | revision 10f0e58 |
+| 2 | 6, 25 | 52.80 | 64.1 | revision 206091d |
+| 4 | 16, 16 | 49.91 | 46.1 | revision 206091d |
+| 4 | 31, 15 | 43.17 | 58.1 | revision 206091d |
 
-The model's figures are those of the trim bench in the run named above. The transistor runs at the searched codes of seeds 2 and 4 are recorded in `doc/iip2_record.md` as they finish.
+The model's figures are those of the trim bench in the run named above. At the searched codes the transistors read 11 to 15 dB below the model, and seed 4's searched code makes path I worse than untrimmed. The model takes each switch's mismatch as one gate offset, which lumps the current factor's mismatch into the threshold. Split into the two, the model agrees with all four transistor runs within 6 dB and puts both seeds' zeros inside the range (`doc/design_notes.md`), but that split is not yet in the model whose figures fill the tables above, so the trimmed IIP2 figures of this datasheet are not yet confirmed by transistors.
 
 ![IIP2 against code](iip2_code.png)
 

@@ -168,3 +168,20 @@ The short benches were run once at eight corners that cross the locked ones (`do
 **Gate peak at slow NMOS, -30 C and 1.32 V.** The switch gates peak at 1.686 V at ss and 1.657 V at sf, against the 1.6 V of `switch_gate_peak`. vgb follows the replica switch's threshold, which is highest for slow NMOS at -30 C, and the 1.32 V LO swing rides on it. The locked corners pair the slow process with 1.08 V, so they never showed it. A trial that held the replica's source at VDD/12 in place of VDD/6 brought the peaks to 1.567 and 1.542 V, but cost 1.5 dB of gain at ss_hot (33.04 to 31.51 dB), and it was not applied. The case stands in `signoff/pending`.
 
 **Restart bench at cold slow corners.** The restart bench holds the TIA nodes at the supply with `.ic`, but at ss and sf with -30 C, and at the locked ss_cold, ngspice reaches the initial solution only through its transient fallback, which drops the hold. The outputs then start 3.5 to 4.1 mV from vcm, so the figure there shows no recovery. A trial hold through 1 ohm that fades out between 1 and 2 ns started the outputs 0.66 to 0.79 V away and recovered in 21 to 29 ns. An ideal switch in place of the fade stopped on a too small time step. The case stands in `signoff/pending`.
+
+## Model against transistors on IIP2
+
+**Threshold and current-factor mismatch.** The IIP2 records on transistors (`make iip2` on revision 206091d, `doc/iip2_record.md`) disagree with the model at the searched codes. Seed 2 at codes 6 and 25 reads 52.8 dBm on path I against the model's 64.1, and seed 4 at codes 31 and 15 reads 43.2 dBm against 58.1, worse than its 49.9 dBm untrimmed, so on transistors that code moved path I away from its zero. The model took each switch's mismatch as one gate offset, the shift of its conductance at the running gate level against S1 of mixer I. That lumps the current factor's mismatch into the threshold, and the two make IM2 of different size and sign, because a threshold shift moves the switching instants and a current factor does not. Fitted as two numbers per switch over gates from 1.0 to 1.7 V, g_k(vg) = (1 + b_k) g_1(vg - t_k), with b_k scaling the switch's current and t_k its gate, the same block runs of the trim bench give:
+
+| seed | codes I, Q | transistors I, Q (dBm) | model as built I, Q (dBm) | model with the split I, Q (dBm) |
+|---|---|---|---|---|
+| 2 | 16, 16 | 63.4, 53.1 | 51.6, 51.2 | 62.7, 53.6 |
+| 2 | 6, 25 | 52.8, 65.8 | 64.1, 64.2 | 52.2, 62.9 |
+| 4 | 16, 16 | 49.9, 60.3 | 46.1, 77.4 | 54.3, 66.0 |
+| 4 | 31, 15 | 43.2, 59.9 | 58.1, 70.0 | 44.6, 62.4 |
+
+With the split every figure lies within 6 dB of the transistors' (the worst 5.7 dB), and the zeros of the two seeds move to codes 15.2 and 23.4 (seed 2) and 9.1 and 17.8 (seed 4), all inside the range. This was run on the kept block runs with a copy of the model, and it is not yet in `tarmix/model.py`, so the trim bench's codes and IIP2 figures in the datasheet and README are those of the model as built. It stands in `signoff/pending` as `model-mismatch-split`.
+
+## Run times of this release
+
+The `.ci/run` of revision dd3b5cf in a fresh clone with an empty HOME took 35 min 10 s of wall time (2110 s) and 201 CPU minutes on 8 cores, with SIGNOFF PASS for core and SIGNOFF OPEN for tarmix. For most of it, two or three ngspice runs of `make iip2` shared the machine. It is over the 30 minutes that CI aims at. The trim bench alone builds the model 40 times (four corners for each of ten seeds), about 70 CPU minutes, and the four gain transients take about 50. The run of revision 206091d, with three such runs beside it, took 38 min 0 s and 217 CPU minutes, and gave the same figures.
