@@ -36,10 +36,7 @@ def receiver(folder):
         text = open(runs.path("op.log")).read()
     except OSError as error:
         raise PlotInputError(f"no block runs in {folder}: {error}") from None
-    runs.op = spice.values(text, runs.OP_NAMES)
-    dac = spice.values(text, [f"vg_{half}_{code}" for half in ("ip", "in", "qp", "qn") for code in range(32)])
-    runs.dac = {half: np.array([dac[f"vg_{half}_{code}"] for code in range(32)]) for half in ("ip", "in", "qp", "qn")}
-    return model.Receiver(runs)
+    return model.Receiver(runs.read_op(text))
 
 
 def rows(values_csv):

@@ -10,7 +10,7 @@ def main():
     corner = spice.Corner.from_environment()
     folder = os.environ["SIGNOFF_DIR"]
 
-    receiver = model.Receiver(model.BlockRuns(corner, os.path.join(folder, "model")).run())
+    receiver = model.build(corner, os.path.join(folder, "model"))
     model_gain = model.Figures(receiver).gain_db()
 
     text = spice.run("benches/gain.sp", folder, corner, name="gain")

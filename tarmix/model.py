@@ -89,14 +89,19 @@ class BlockRuns:
     def run(self, code_i=16, code_q=16):
         """Op, DC, AC and transient block runs, in this order."""
         params = {"code_i": code_i, "code_q": code_q}
-        text = spice.run("benches/model/op.sp", self.folder, self.corner, params, name="op")
-        self.op = spice.values(text, self.OP_NAMES)
-        dac = spice.values(text, [f"vg_{half}_{code}" for half in ("ip", "in", "qp", "qn") for code in range(32)])
-        self.dac = {half: np.array([dac[f"vg_{half}_{code}"] for code in range(32)]) for half in ("ip", "in", "qp", "qn")}
+        self.read_op(spice.run("benches/model/op.sp", self.folder, self.corner, params, name="op"))
         params.update({name: self.op[name] for name in self.OP_NAMES if name.startswith("v_")})
         params.update({"v_chan": self.op["vcm"], "ac_points": TOP_BIN + 1, "ac_top": TOP_BIN * F_GRID, "flo": F_LO})
         for deck in ("switch", "lnta", "tia", "ac", "gate"):
             spice.run(f"benches/model/{deck}.sp", self.folder, self.corner, params, name=deck)
+        return self
+
+    def read_op(self, text):
+        """Operating point and both DACs' outputs at every code, from the op run's log."""
+        self.op = spice.values(text, self.OP_NAMES)
+        halves = ("ip", "in", "qp", "qn")
+        dac = spice.values(text, [f"vg_{half}_{code}" for half in halves for code in range(32)])
+        self.dac = {half: np.array([dac[f"vg_{half}_{code}"] for code in range(32)]) for half in halves}
         return self
 
     def path(self, name):
@@ -323,15 +328,12 @@ class Receiver:
             for row, col, sign in ((d, d, 1), (d, s, -1), (s, d, -1), (s, s, 1)):
                 matrix[:, row * nk:(row + 1) * nk, col * nk:(col + 1) * nk] += sign * toeplitz[None]
         self.inverse = np.linalg.inv(matrix)
-        self.codes = (code_i, code_q)
 
         # time grid of one 200 ns period
         self.time = np.arange(N_TIME) / (N_TIME * F_GRID)
         self.gate_time = {name: self.vg_shape(name, code_i, code_q, self.time) + self.offsets[name] for name in SWITCHES}
-        self.g_time = {}
-        lo_phase = 2j * np.pi * F_LO * self.time
-        for name in SWITCHES:
-            self.g_time[name] = np.real(sum(c * np.exp(q * lo_phase) for q, c in harmonics[name].items()))
+        lo_harmonics = {q: np.exp(2j * np.pi * q * F_LO * self.time) for q in harmonics["i1"]}
+        self.g_time = {name: np.real(sum(c * lo_harmonics[q] for q, c in coef.items())) for name, coef in harmonics.items()}
 
     def _to_bins(self, series):
         """Spectrum of time series (rows) on the solved bins, shape (rows, nb, nk)."""
@@ -377,13 +379,13 @@ class Receiver:
                         + self.b_b.reshape(nb, nk, len(OBSERVED)) * emf[..., None]
                         + np.einsum("bkoj,jbk->bko", self.c_b.reshape(nb, nk, len(OBSERVED), len(INJECTIONS)), inj_bins))
             outputs = observed[..., [OBSERVED.index("out_i"), OBSERVED.index("out_q")]]
+            if not groups:
+                return outputs
             if previous is not None:
                 change = np.max(np.abs(outputs - previous))
-                if change <= tolerance * max(np.max(np.abs(outputs)), 1e-30) or not groups:
+                if change <= tolerance * max(np.max(np.abs(outputs)), 1e-30):
                     return outputs
             previous = outputs
-            if not groups:
-                continue
             v_time = self._to_time(np.transpose(ports, (2, 0, 1)))
             o_time = self._to_time(np.transpose(observed, (2, 0, 1)))
             injections, switch_residual = self._residuals(v_time, o_time, groups)
@@ -416,6 +418,11 @@ class Receiver:
         if len(hit) != 1:
             raise ModelError(f"bin {m} is not solved")
         return outputs[tuple(hit[0])]
+
+
+def build(corner, folder):
+    """The model at a corner, from block runs made now in folder."""
+    return Receiver(BlockRuns(corner, folder).run())
 
 
 # figures
@@ -462,25 +469,22 @@ class Figures:
             low, low_gain = offset, gain
         raise ModelError("the conversion gain does not fall 3 dB below 1 GHz")
 
-    def im3(self, power_dbm, groups=GROUPS, f1=-100e6, f2=-195e6):
-        """Input-referred IM3 (dBm) per path for two tones of power_dbm below the LO."""
+    def _referred(self, power_dbm, f1, f2, product_offset, groups):
+        """Input-referred product (dBm) per path at a baseband offset, for two tones of power_dbm."""
         emf = emf_of(power_dbm)
-        tones = dict([tone(F_LO + f1, emf), tone(F_LO + f2, emf)])
-        out = self.rx.solve(tones, groups=groups)
-        offset = 2 * f1 - f2
-        product = 2 * np.abs(self.rx.output_at(out, grid_bin(offset)))
-        gain = self.inband_gain(offset)
+        out = self.rx.solve(dict([tone(F_LO + f1, emf), tone(F_LO + f2, emf)]), groups=groups)
+        product = 2 * np.abs(self.rx.output_at(out, grid_bin(product_offset)))
+        # the in-band gain of a tone as far below the lo as the product lies from dc
+        gain = self.inband_gain(-abs(product_offset))
         return dbm(2 * product / gain)
 
+    def im3(self, power_dbm, groups=GROUPS, f1=-100e6, f2=-195e6):
+        """Input-referred IM3 (dBm) per path for two tones of power_dbm below the LO, product at 2 f1 - f2."""
+        return self._referred(power_dbm, f1, f2, 2 * f1 - f2, groups)
+
     def im2(self, power_dbm, groups=GROUPS, f1=-190e6, f2=-195e6):
-        """Input-referred IM2 (dBm) per path for two tones of power_dbm below the LO."""
-        emf = emf_of(power_dbm)
-        tones = dict([tone(F_LO + f1, emf), tone(F_LO + f2, emf)])
-        out = self.rx.solve(tones, groups=groups)
-        offset = f1 - f2
-        product = 2 * np.abs(self.rx.output_at(out, grid_bin(offset)))
-        gain = self.inband_gain(-offset)
-        return dbm(2 * product / gain)
+        """Input-referred IM2 (dBm) per path for two tones of power_dbm below the LO, product at f1 - f2."""
+        return self._referred(power_dbm, f1, f2, f1 - f2, groups)
 
     def dc_shift(self, power_dbm, f1=-190e6):
         """DC shift (V) of each output for one CW blocker of power_dbm."""

@@ -13,7 +13,7 @@ LEVELS = (-40.0, -35.0, -30.0)
 
 def main():
     corner = spice.Corner.from_environment()
-    receiver = model.Receiver(model.BlockRuns(corner, os.path.join(os.environ["SIGNOFF_DIR"], "model")).run())
+    receiver = model.build(corner, os.path.join(os.environ["SIGNOFF_DIR"], "model"))
     figures = model.Figures(receiver)
 
     products = np.array([figures.im3(level) for level in LEVELS])

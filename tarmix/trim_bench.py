@@ -46,7 +46,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
 
     # search at typical
-    typical = model.Receiver(model.BlockRuns(corner, os.path.join(folder, "tt")).run())
+    typical = model.build(corner, os.path.join(folder, "tt"))
     settings = Settings(offset_i_v=typical.runs.op["offset_i"], offset_q_v=typical.runs.op["offset_q"],
                         seed=corner.seed)
     im2 = model.im2_map(typical, settings.blocker_dbm)
@@ -77,7 +77,7 @@ def main():
             continue
         moved = corner.moved_to(other["name"], other["process"], other["vdd"], other["temp"],
                                 other.get("res", "typ"), other.get("cap", "typ"), other.get("hbt", "typ"))
-        receiver = model.Receiver(model.BlockRuns(moved, os.path.join(folder, other["name"])).run())
+        receiver = model.build(moved, os.path.join(folder, other["name"]))
         held[other["name"]] = iip2(receiver, code_i, code_q)
         print(f"iip2_{other['name']}_dbm = {held[other['name']]:.3f}")
     print(f"iip2_held_dbm = {min(held.values()):.3f}")
