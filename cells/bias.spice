@@ -51,9 +51,15 @@ vprobe_vcm vcm_amp vcm 0
 * 5 pF: dominant pole at the output
 xc_vcm vcm vss cap_cmim w=57.7u l=57.7u
 
-* gate bias vgb = vdd/6 + replica vgs
-* replica source is held at vdd/6, so vgb sits about 0.2 V below vcm + vt(vsb = vcm)
+* gate bias vgb = i_ref x r_gb + replica vgs
+* the replica source follows one reference unit through r_gb, which rises with temperature as the
+* replica's threshold falls, so vgb holds over temperature and supply and the gate peak stays
+* below 1.6 V with a slow nmos at -30 C and 1.32 V
 * the replica is diode connected because at vds near 1 V dibl would pull its vt about 35 mV below a switch's
+* 2.5u/2u pmos unit, 3.1 uA at tt
+xmp_gb_ref ref_gb vbp vdd vdd sg13_lv_pmos w=2.5u l=2u
+* 205u (54 kohm at tt): 0.19 V at ss_hot, where vgb keeps its vdd/6 value
+xr_gb_ref ref_gb vss vss rppd w=1u l=205u
 * 4u/0.13u: one tenth of a mixer switch at 100 nA per square
 xmn_rep vgb vgb rep_src vss sg13_lv_nmos w=4u l=0.13u
 * 2.5u/4u: half an nmos unit, 3.1 uA
@@ -62,7 +68,7 @@ xmn_rep_sink rep_src vbn vss vss sg13_lv_nmos w=2.5u l=4u
 xmp_gb_tail gb_tail vbp vdd vdd sg13_lv_pmos w=2.5u l=2u
 * in1 takes the replica source (inverting through the second stage)
 xmp_gb_in1 gb_mir rep_src gb_tail vdd sg13_lv_pmos w=8u l=1u
-xmp_gb_in2 gb_out1 ref_lo gb_tail vdd sg13_lv_pmos w=8u l=1u
+xmp_gb_in2 gb_out1 ref_gb gb_tail vdd sg13_lv_pmos w=8u l=1u
 xmn_gb_mir1 gb_mir gb_mir vss vss sg13_lv_nmos w=2u l=2u
 xmn_gb_mir2 gb_out1 gb_mir vss vss sg13_lv_nmos w=2u l=2u
 * 8 pmos units, 25 uA pull-up, so the stage also sinks the 6.4 uA of both dacs
