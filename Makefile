@@ -44,7 +44,7 @@ test: pytest layout signoff
 # the stamp is taken before the runs, so a record rewritten later still names the runs' revision and date
 CROSSED_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/records/crossed_corners.toml | paste -sd, -)
 CROSSED_BENCHES := dcop s11 tia_loop buffer_loop startup tia_restart
-# gain where a short bench missed a row
+# gain where the gate peak was missed before the gate bias followed the reference current
 CROSSED_GAIN := ss_cold_high,sf_cold_high_wcs
 crossed: layout
 	@rm -rf build/crossed && mkdir -p build/crossed

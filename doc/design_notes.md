@@ -44,6 +44,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Reference current at ss_cold.** The constant-gm reference falls to 15.8 uA at ss_cold (wcs resistors), and every mirrored current follows it, so the LNTA runs near 4.5 mA there.
 
+**Gate bias over temperature and supply.** vgb was first VDD/6 plus the VGS of a diode-connected replica switch. The replica's threshold is highest for a slow NMOS at -30 C, and the coupled LO swing rides on vgb in proportion to vdd_lo, so at ss, -30 C and 1.32 V the gates peaked at 1.686 V against the 1.6 V row, although no locked corner showed it (`make crossed` on revision 06fb724). At 1.32 V the peak stands 0.97 to 0.98 V above vgb at every cold corner, so vgb had to fall about 90 mV there while holding its value at ss_hot, where the switches have the least overdrive and set the worst IIP3. No fraction of the supply does both, because ss_hot runs at 1.08 V. The replica's source now sits on one reference unit (3.1 uA at tt) through a 54 kohm rppd resistor. The constant-gm current through a resistor of the same kind rises with temperature as the mobility falls, which cancels most of the replica threshold's fall, and it does not follow the supply. vgb then reads 0.604 V at ss_hot (0.597 V before), 0.603 V at ss_cold_high (0.707 V), 0.587 V at ss_cold (0.660 V), 0.561 V at tt (0.603 V) and 0.521 V at ff_cold (0.611 V), from an operating point of the receiver at each corner on revision 3fe208c. The dcop bench gives a gate peak of 1.585 V at ss_cold_high, 1.563 V at sf_cold_high_wcs and 1.467 V at ff_cold, and the model bench an IIP3 of -4.39 dBm at ss_hot against -4.59 dBm before (`signoff sim` on the same revision). Holding the replica's source at VDD/12 in place of VDD/6, the first trial, met the peak but cost 1.5 dB of gain and 0.1 V of switch VGS at ss_hot. With bcs resistors the reference current through the resistor is largest, so `make crossed` now also runs ss with bcs at -30 C and 85 C and 1.32 V.
+
 ## Benches
 
 **Frozen noise at the baseband output.** The first noise estimate read 10.6 dB at tt, with F_rf = 10.4 taken at the TIA output at 2.14 GHz. At that frequency the output carries almost no signal and the op-amp's own high-frequency noise, which the running mixer never converts to baseband. F_rf is now taken at the mixer's rf port, where it is 1.53 (noise, tt).
@@ -55,6 +57,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **No-tone window during start-up.** The gain bench took its no-tone output 50 to 100 LO periods after the LO started, while the coupling capacitors and the TIA were still settling. On the symmetric schematic that output is near zero at any time, so the error did not show. A run at ss_cold with trim codes 31 on I and 0 on Q, so that the offset is not zero by symmetry, and with the tone off for 1.2 us showed the no-tone average within 40 uV (0.1% of the tone's output) of its value at 1.2 us from 300 periods on. The no-tone window is now 300 to 350 periods, the tone starts at 350 and settles for 600 periods, and its window is 950 to 1050 periods. A 10 ps step in place of 5 ps saved a third of the CPU time but read the gain 0.12 dB low at ss_cold, so the step stays at 5 ps.
 
 **Transient operating point at ss_cold.** Since the common-mode capacitors were added to the LNTA, the frozen-state operating point at ss_cold did not converge by gmin or source stepping, and ngspice reached it by its transient fallback (dcop, noise, s11, tia_loop and tia_restart, which signoff reports as a note). The capacitors carry no DC current, so the solution is the same circuit's, and every row at ss_cold was met with figures close to the first release's. With the extracted core (revision 6c7217b) dcop, noise, s11 and tia_loop converge by gmin stepping again, and only tia_restart at ss_cold still falls back. A nodeset has not been tried.
+
+**Restart without its hold.** The restart bench first held the TIA nodes at the supply with `.ic`. At ss_cold, and at the crossed corners with a slow NMOS at -30 C, ngspice reaches the initial solution only through its transient fallback, which drops `.ic`, so the outputs started 3.5 to 4.1 mV from vcm and the row was met without a recovery (`make crossed` on revision 06fb724). The eight baseband nodes (both TIAs' inputs and outputs) are now held at vdd_bb through 1 ohm that fades out between 1 and 2 ns, so the hold is part of the circuit in every initial solution. An ideal switch opening at 1 ns stopped one run on a too small time step. The bench prints how far the nearer TIA's outputs start from vcm (`tia_restart.start_v`), which a project row holds at 0.5 V or more, and the runs on revision 3fe208c read 0.663 V at ss_cold, 0.671 V at ss_hot, 0.717 V at tt and 0.749 V at ff_cold, each back within 10 mV of vcm after 20 to 30 ns (`signoff sim`).
 
 **Noise with a short save list.** ngspice stops .noise with "no data saved" under a restricted save list, so the noise runs save everything.
 
