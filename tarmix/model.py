@@ -21,12 +21,25 @@ the TIA output stages against their gate and output. The residual currents
 are injected where the AC runs placed their test sources, and the solution
 is iterated to a fixed point. Products are read at the outputs, and
 intercepts are extrapolated from levels where their slope is shown.
+
+Only switch i1 is swept in full. Every switch k is i1 with its current
+scaled by a current factor b_k and its gate shifted by a threshold t_k,
+
+    g_k(vg) = (1 + b_k) g_1(vg - t_k)
+    i_k(vg, vd, vs) = (1 + b_k) i_1(vg - t_k, vd, vs)
+
+with b_k and t_k fitted by least squares to the switch's conductance over
+gates from 1.0 to 1.7 V. The two are kept apart because they make IM2 of
+different size and sign: a threshold moves the switching instants and a
+current factor does not. A fit whose residual exceeds 1% of the curve's
+largest conductance anywhere is refused, since the two numbers would then
+not describe the switch.
 """
 
 import os
 
 import numpy as np
-from scipy.interpolate import RectBivariateSpline
+from scipy.interpolate import CubicSpline, RectBivariateSpline
 
 from tarmix import spice
 from tarmix.im2 import LinearIm2
@@ -53,6 +66,10 @@ SWITCHES = {
 }
 GROUPS = ("lnta", "switches", "tia_pairs", "tia_outputs")
 TIA_NODES = ("in_p", "in_n", "d1_p", "d1_n", "o2_p", "o2_n")
+# gate window, least points and largest residual of the switch mismatch fit
+FIT_GATES = (1.0, 1.7)
+FIT_POINTS = 8
+FIT_LIMIT = 0.01
 
 
 class ModelError(RuntimeError):
@@ -161,16 +178,87 @@ class ResidualPoly:
 
 
 class Switch:
-    """Channel current of one switch: i = t(vg, vd) - t(vg, vs), t from a sweep at a fixed source."""
+    """Channel current of one switch: i = (1 + b) (f(vg - t, vd) - f(vg - t, vs)), f swept at a fixed source."""
 
-    def __init__(self, table, v_ref):
+    def __init__(self, table, v_ref, b=0.0, t=0.0):
         self.table, self.v_ref = table, v_ref
+        self.b, self.t = b, t
 
     def conductance(self, gate):
-        return self.table.ev(gate, self.v_ref, dy=1)
+        return (1.0 + self.b) * self.table.ev(gate - self.t, self.v_ref, dy=1)
 
     def current(self, gate, v_drain, v_source):
-        return self.table.ev(gate, v_drain) - self.table.ev(gate, v_source)
+        gate = gate - self.t
+        return (1.0 + self.b) * (self.table.ev(gate, v_drain) - self.table.ev(gate, v_source))
+
+
+def _fit_window(gates, conductance, what):
+    gates, conductance = np.asarray(gates, float), np.asarray(conductance, float)
+    if gates.shape != conductance.shape or gates.ndim != 1:
+        raise ModelError(f"the conductance curve of {what} is not one column of gates and one of values")
+    if not (np.all(np.isfinite(gates)) and np.all(np.isfinite(conductance))):
+        raise ModelError(f"the conductance curve of {what} holds a value that is not finite")
+    low, high = FIT_GATES
+    inside = (gates >= low - 1e-6) & (gates <= high + 1e-6)
+    gates, conductance = gates[inside], conductance[inside]
+    reach = 0.05 * (high - low)
+    if len(gates) < FIT_POINTS or gates.min() > low + reach or gates.max() < high - reach:
+        raise ModelError(f"the conductance curve of {what} does not cover {low} to {high} V"
+                         f" with {FIT_POINTS} points or more")
+    if np.any(np.diff(gates) <= 0):
+        raise ModelError(f"the gates of {what}'s conductance curve do not rise")
+    return gates, conductance
+
+
+def fit_mismatch(reference, curve, iterations=30):
+    """Current factor b and threshold t of a switch against the reference switch, and the fit's residual.
+
+    reference and curve are (gates, conductance) pairs; the fit makes
+    curve(vg) = (1 + b) reference(vg - t) over the fit window by Gauss-Newton,
+    started from the linearised form (1 + b) (g_1 - t g_1'). The residual is
+    the largest misfit over the curve's largest conductance.
+    """
+    gates_ref, values_ref = _fit_window(*reference, "the reference switch")
+    gates, values = _fit_window(*curve, "a switch")
+    spline = CubicSpline(gates_ref, values_ref, extrapolate=False)
+    slope = spline.derivative()
+    scale = np.max(np.abs(values))
+    if scale == 0:
+        raise ModelError("a switch's conductance curve is zero throughout")
+
+    def solve(columns, target):
+        solution, _, rank, _ = np.linalg.lstsq(columns / scale, target / scale, rcond=None)
+        if rank < 2:
+            raise ModelError("the reference conductance does not move with its gate, so a threshold"
+                             " cannot be told from a current factor")
+        return solution
+
+    # shifted gates outside the reference curve are left out
+    inside = (gates >= gates_ref[0]) & (gates <= gates_ref[-1])
+    a, c = solve(np.stack([spline(gates[inside]), -slope(gates[inside])], axis=1), values[inside])
+    if a <= 0:
+        raise ModelError("a switch's conductance does not follow the reference switch's")
+    b, t = a - 1.0, c / a
+    for _ in range(iterations):
+        shifted = gates - t
+        inside = (shifted >= gates_ref[0]) & (shifted <= gates_ref[-1])
+        if inside.sum() < FIT_POINTS:
+            raise ModelError(f"a switch's threshold of {t * 1e3:.1f} mV leaves too few points in the fit window")
+        level, rise = spline(shifted[inside]), slope(shifted[inside])
+        misfit = (1.0 + b) * level - values[inside]
+        step_b, step_t = solve(np.stack([level, -(1.0 + b) * rise], axis=1), -misfit)
+        b, t = b + step_b, t + step_t
+        if abs(step_b) < 1e-10 and abs(step_t) < 1e-10:
+            break
+    else:
+        raise ModelError("the switch mismatch fit did not settle")
+    shifted = gates - t
+    inside = (shifted >= gates_ref[0]) & (shifted <= gates_ref[-1])
+    residual = np.max(np.abs((1.0 + b) * spline(shifted[inside]) - values[inside])) / scale
+    if residual > FIT_LIMIT:
+        raise ModelError(f"a switch's conductance departs {100 * residual:.2f}% from its fit, more than"
+                         f" {100 * FIT_LIMIT:g}%")
+    return float(b), float(t), float(residual)
 
 
 # the network
@@ -224,13 +312,20 @@ class Receiver:
             raise ModelError("the switch sweep does not fill its grid")
         order = np.lexsort((data["v_drain"], data["v-sweep"]))
         grid = data["i_sw"][order].reshape(len(gates), len(drains))
-        self.switch = Switch(RectBivariateSpline(gates, drains, grid, kx=3, ky=3), self.vcm)
+        table = RectBivariateSpline(gates, drains, grid, kx=3, ky=3)
+        self.switch = Switch(table, self.vcm)
 
-        # each switch's offset against s1 of mixer i, at the running on-level
-        self.curves = {}
+        # each switch's current factor and threshold against s1 of mixer i
+        curves = {}
         for name, (rf, _, _) in SWITCHES.items():
             curve = spice.table(self.runs.path(f"switch_{name}.txt"), ["v-sweep", f"i_{rf}"])
-            self.curves[name] = (curve["v-sweep"], curve[f"i_{rf}"] / 0.005)
+            curves[name] = (curve["v-sweep"], curve[f"i_{rf}"] / 0.005)
+        self.mismatch, self.fit_error, self.switches = {}, 0.0, {}
+        for name in SWITCHES:
+            b, t, residual = fit_mismatch(curves["i1"], curves[name])
+            self.mismatch[name] = (b, t)
+            self.fit_error = max(self.fit_error, residual)
+            self.switches[name] = Switch(table, self.vcm, b, t)
 
         # the split into terminal currents, checked with the source 0.1 V up
         check = spice.table(self.runs.path("switch_check.txt"), ["v-sweep", "v_drain", "v_source", "i_sw"])
@@ -271,11 +366,6 @@ class Receiver:
             # the mean still settles with rb and cc, so its drift over the period is taken out
             drift = (wave.mean() - earlier.mean()) / period
             self.shapes[name] = wave - wave.mean() - drift * (times - times.mean())
-        self.gate_high = max(np.percentile(self.vg_shape(name, 16, 16), 95) for name in SWITCHES)
-        reference = self.curves["i1"]
-        slope = np.interp(self.gate_high, reference[0], np.gradient(reference[1], reference[0]))
-        level = np.interp(self.gate_high, *reference)
-        self.offsets = {name: (np.interp(self.gate_high, *self.curves[name]) - level) / slope for name in SWITCHES}
 
     def vg_shape(self, name, code_i, code_q, phase=None):
         half = SWITCHES[name][2]
@@ -318,7 +408,7 @@ class Receiver:
         # switches: conductance harmonics over one lo period
         harmonics = {}
         for name in SWITCHES:
-            g = self.switch.conductance(self.vg_shape(name, code_i, code_q) + self.offsets[name])
+            g = self.switches[name].conductance(self.vg_shape(name, code_i, code_q))
             spectrum = np.fft.fft(g) / len(g)
             coef = {q: spectrum[q % len(g)] for q in range(-2 * SIDEBANDS, 2 * SIDEBANDS + 1)}
             harmonics[name] = coef
@@ -331,7 +421,7 @@ class Receiver:
 
         # time grid of one 200 ns period
         self.time = np.arange(N_TIME) / (N_TIME * F_GRID)
-        self.gate_time = {name: self.vg_shape(name, code_i, code_q, self.time) + self.offsets[name] for name in SWITCHES}
+        self.gate_time = {name: self.vg_shape(name, code_i, code_q, self.time) for name in SWITCHES}
         lo_harmonics = {q: np.exp(2j * np.pi * q * F_LO * self.time) for q in harmonics["i1"]}
         self.g_time = {name: np.real(sum(c * lo_harmonics[q] for q, c in coef.items())) for name, coef in harmonics.items()}
 
@@ -400,7 +490,7 @@ class Receiver:
             injections[0] = self.lnta(obs["lna_vgs"], obs["lna_vdr"])
         if "switches" in groups:
             for name, (rf, bb, _) in SWITCHES.items():
-                full = self.switch.current(self.gate_time[name], self.vcm + port[rf], self.vcm + port[bb])
+                full = self.switches[name].current(self.gate_time[name], self.vcm + port[rf], self.vcm + port[bb])
                 switch_residual[name] = full - self.g_time[name] * (port[rf] - port[bb])
         for tia in "iq":
             for side in "pn":
@@ -469,14 +559,22 @@ class Figures:
             low, low_gain = offset, gain
         raise ModelError("the conversion gain does not fall 3 dB below 1 GHz")
 
-    def _referred(self, power_dbm, f1, f2, product_offset, groups):
-        """Input-referred product (dBm) per path at a baseband offset, for two tones of power_dbm."""
+    def product(self, power_dbm, f1, f2, product_offset, groups=GROUPS):
+        """Complex amplitude of the e^{+j} part of each output's product at a baseband offset, for two tones of power_dbm."""
         emf = emf_of(power_dbm)
         out = self.rx.solve(dict([tone(F_LO + f1, emf), tone(F_LO + f2, emf)]), groups=groups)
-        product = 2 * np.abs(self.rx.output_at(out, grid_bin(product_offset)))
+        return self.rx.output_at(out, grid_bin(product_offset))
+
+    def referred(self, amplitude, product_offset):
+        """Input power (dBm) per path of an output amplitude at a baseband offset."""
         # the in-band gain of a tone as far below the lo as the product lies from dc
         gain = self.inband_gain(-abs(product_offset))
-        return dbm(2 * product / gain)
+        return dbm(2 * np.asarray(amplitude) / gain)
+
+    def _referred(self, power_dbm, f1, f2, product_offset, groups):
+        """Input-referred product (dBm) per path at a baseband offset, for two tones of power_dbm."""
+        product = 2 * np.abs(self.product(power_dbm, f1, f2, product_offset, groups))
+        return self.referred(product, product_offset)
 
     def im3(self, power_dbm, groups=GROUPS, f1=-100e6, f2=-195e6):
         """Input-referred IM3 (dBm) per path for two tones of power_dbm below the LO, product at 2 f1 - f2."""
@@ -485,6 +583,10 @@ class Figures:
     def im2(self, power_dbm, groups=GROUPS, f1=-190e6, f2=-195e6):
         """Input-referred IM2 (dBm) per path for two tones of power_dbm below the LO, product at f1 - f2."""
         return self._referred(power_dbm, f1, f2, f1 - f2, groups)
+
+    def im2_phasor(self, power_dbm, groups=GROUPS, f1=-190e6, f2=-195e6):
+        """IM2 of each output at f1 - f2 as a phasor (V, e^{+j} part), for two tones of power_dbm below the LO."""
+        return self.product(power_dbm, f1, f2, f1 - f2, groups)
 
     def dc_shift(self, power_dbm, f1=-190e6):
         """DC shift (V) of each output for one CW blocker of power_dbm."""
@@ -504,6 +606,21 @@ def slope(powers, products):
     if len(powers) < 2 or not np.all(np.isfinite(products)):
         raise ModelError("a slope needs two or more finite products")
     return float(np.polyfit(powers, products, 1)[0])
+
+
+def split_phasor(phasor, sensitivity):
+    """Parts of a phasor along a code's sensitivity and across it, (in-phase, quadrature), signed.
+
+    The in-phase part is what a code can null, positive when the phasor lies
+    along the sensitivity. The quadrature part is what no code nulls.
+    """
+    phasor, sensitivity = complex(phasor), complex(sensitivity)
+    if not (np.isfinite(phasor) and np.isfinite(sensitivity)):
+        raise ModelError("a phasor or its sensitivity is not finite")
+    if sensitivity == 0:
+        raise ModelError("a code that does not move the phasor gives it no in-phase part")
+    turned = phasor * np.conj(sensitivity) / abs(sensitivity)
+    return turned.real, turned.imag
 
 
 def im2_map(receiver, blocker_dbm=-20.0):

@@ -2,12 +2,16 @@
 
 The code is searched by the RTL around the model at the typical corner, in
 the order of the trim procedure, then held while IIP2 is computed at every
-corner of the specification with the same seed.
+corner of the specification with the same seed. At the searched codes the
+5 MHz product of each path is also split into the part along its own code's
+sensitivity, which a code can null, and the quadrature part, which none can.
 """
 
 import os
 import sys
 import tomllib
+
+import numpy as np
 
 from tarmix import model, search, spice
 from tarmix.tester import Settings
@@ -18,6 +22,9 @@ LIMITS = os.path.join(ROOT, "signoff", "tarmix.limits.toml")
 # searches of path I, then Q, then each again, so that the other path's code is near its end value
 PROCEDURE = (1, 2, 1, 2)
 TWO_TONE_DBM = -30.0
+PRODUCT_OFFSET = 5e6
+# codes between the two phasors of a path's sensitivity to its own code
+SENSITIVITY_STEP = 8
 
 
 class TrimBenchError(RuntimeError):
@@ -37,6 +44,31 @@ def iip2(receiver, code_i, code_q):
     """Worse path's IIP2 (dBm) for two tones 190 and 195 MHz below the channel."""
     product = model.Figures(receiver, code_i, code_q).im2(TWO_TONE_DBM)
     return min(model.intercept(TWO_TONE_DBM, value, 2) for value in product)
+
+
+def quadrature_split(receiver, code_i, code_q):
+    """Each path's 5 MHz IM2 at the codes split against its own code's sensitivity.
+
+    Returns per path the in-phase and quadrature parts as output amplitudes
+    (V, signed) and the IIP2 (dBm) that each part alone would leave.
+    """
+    moved = []
+    for path, code in enumerate((code_i, code_q)):
+        step = SENSITIVITY_STEP if code + SENSITIVITY_STEP <= 31 else -SENSITIVITY_STEP
+        codes = (code_i + step, code_q) if path == 0 else (code_i, code_q + step)
+        moved.append((step, model.Figures(receiver, *codes).im2_phasor(TWO_TONE_DBM)[path]))
+
+    # the trimmed figures last, because each one prepares the shared receiver at its codes
+    figures = model.Figures(receiver, code_i, code_q)
+    phasor = figures.im2_phasor(TWO_TONE_DBM)
+    parts = []
+    for path, (step, value) in enumerate(moved):
+        sensitivity = (value - phasor[path]) / step
+        parts.append([2 * part for part in model.split_phasor(phasor[path], sensitivity)])
+    parts = np.array(parts)
+    limits = [model.intercept(TWO_TONE_DBM, figures.referred(np.abs(parts[:, column]), PRODUCT_OFFSET), 2)
+              for column in range(2)]
+    return {"inphase": (parts[:, 0], limits[0]), "quadrature": (parts[:, 1], limits[1])}
 
 
 def main():
@@ -70,6 +102,13 @@ def main():
     held = {"tt": iip2(typical, code_i, code_q)}
     print(f"iip2_dbm = {held['tt']:.3f}")
     print(f"iip2_untrimmed_dbm = {iip2(typical, 16, 16):.3f}")
+    print(f"switch_fit_error_pct = {100 * typical.fit_error:.4f}")
+
+    # the 5 MHz product at the codes, what a code can null and what it cannot
+    for part, (amplitudes, limits) in quadrature_split(typical, code_i, code_q).items():
+        for path, amplitude, limit in zip("iq", amplitudes, limits):
+            print(f"im2_{path}_{part}_uv = {1e6 * amplitude:.4f}")
+            print(f"iip2_{path}_{part}_limit_dbm = {limit:.3f}")
 
     # the same code at every other corner
     for other in corners():

@@ -74,3 +74,129 @@ def test_switch_current_is_odd_in_its_terminals():
     reverse = switch.current(np.array([1.4]), np.array([0.38]), np.array([0.45]))
     assert forward == pytest.approx(-reverse)
     assert forward[0] > 0
+
+
+# switch mismatch fit
+
+GATES = np.arange(1.0, 1.7 + 1e-9, 0.02)
+
+
+def reference_conductance(gate):
+    # triode conductance with mobility degradation, near 42 mS at 1.43 V
+    overdrive = gate - 0.5
+    return 0.06 * overdrive / (1.0 + 0.35 * overdrive)
+
+
+def mismatched(b, t, gates=GATES):
+    return gates, (1.0 + b) * reference_conductance(gates - t)
+
+
+@pytest.mark.parametrize("b, t", [(0.006, 0.003), (-0.006, -0.003), (0.012, -0.0045), (-0.009, 0.002)])
+def test_fit_recovers_current_factor_and_threshold(b, t):
+    fitted_b, fitted_t, residual = model.fit_mismatch(mismatched(0.0, 0.0), mismatched(b, t))
+    assert fitted_b == pytest.approx(b, rel=0.01, abs=2e-6)
+    assert fitted_t == pytest.approx(t, rel=0.01, abs=2e-6)
+    assert residual < 1e-4
+
+
+def test_fit_of_the_reference_is_zero():
+    b, t, residual = model.fit_mismatch(mismatched(0.0, 0.0), mismatched(0.0, 0.0))
+    assert (b, t, residual) == pytest.approx((0.0, 0.0, 0.0), abs=1e-12)
+
+
+def test_fit_keeps_current_factor_and_threshold_apart():
+    # a 1% current factor taken as a threshold would read about 9 mV here
+    b, t, _ = model.fit_mismatch(mismatched(0.0, 0.0), mismatched(0.01, 0.0))
+    assert b == pytest.approx(0.01, rel=1e-3)
+    assert abs(t) < 2e-6
+    b, t, _ = model.fit_mismatch(mismatched(0.0, 0.0), mismatched(0.0, 0.005))
+    assert abs(b) < 2e-5
+    assert t == pytest.approx(0.005, rel=1e-3)
+
+
+def test_fit_on_a_gate_grid_other_than_the_reference():
+    b, t, _ = model.fit_mismatch(mismatched(0.0, 0.0), mismatched(-0.004, 0.0025, np.linspace(0.98, 1.72, 50)))
+    assert b == pytest.approx(-0.004, rel=0.01)
+    assert t == pytest.approx(0.0025, rel=0.01)
+
+
+def test_fit_refuses_short_and_garbled_curves():
+    reference = mismatched(0.0, 0.0)
+    gates, values = mismatched(0.005, 0.002)
+    with pytest.raises(model.ModelError):
+        model.fit_mismatch(reference, (gates[:5], values[:5]))
+    with pytest.raises(model.ModelError):
+        model.fit_mismatch(reference, (gates[gates < 1.4], values[gates < 1.4]))
+    with pytest.raises(model.ModelError):
+        model.fit_mismatch(reference, (gates, values[:-1]))
+    broken = values.copy()
+    broken[10] = np.nan
+    with pytest.raises(model.ModelError):
+        model.fit_mismatch(reference, (gates, broken))
+    with pytest.raises(model.ModelError):
+        model.fit_mismatch((gates, np.full_like(gates, 0.04)), (gates, values))
+    # a 5% step in the middle is no current factor or threshold
+    stepped = values * np.where(gates > 1.35, 1.05, 1.0)
+    with pytest.raises(model.ModelError):
+        model.fit_mismatch(reference, (gates, stepped))
+    shuffled = np.random.default_rng(5).permutation(values)
+    with pytest.raises(model.ModelError):
+        model.fit_mismatch(reference, (gates, shuffled))
+
+
+def test_fit_just_inside_its_bound():
+    gates, values = mismatched(0.003, -0.001)
+    # a ripple of 0.5% of the largest conductance is kept, 1.5% is refused
+    ripple = np.max(values) * np.sin(40 * gates)
+    _, _, residual = model.fit_mismatch(mismatched(0.0, 0.0), (gates, values + 0.005 * ripple))
+    assert 0.004 < residual < model.FIT_LIMIT
+    with pytest.raises(model.ModelError):
+        model.fit_mismatch(mismatched(0.0, 0.0), (gates, values + 0.015 * ripple))
+
+
+def test_mismatched_switch_conductance_is_the_slope_of_its_current():
+    from scipy.interpolate import RectBivariateSpline
+    gates = np.linspace(0.9, 1.8, 46)
+    channel = np.linspace(0.1, 0.7, 31)
+    gg, cc = np.meshgrid(gates, channel, indexing="ij")
+    table = 0.06 * (gg - 0.5 - 0.5 * (cc - 0.4)) * (cc - 0.4)
+    spline = RectBivariateSpline(gates, channel, table)
+    plain = model.Switch(spline, 0.4)
+    switch = model.Switch(spline, 0.4, b=0.02, t=0.01)
+    gate = np.array([1.2, 1.45])
+    step = 1e-4
+    slope = switch.current(gate, np.full(2, 0.4 + step), np.full(2, 0.4)) / step
+    assert switch.conductance(gate) == pytest.approx(slope, rel=1e-3)
+    # both scaled by 1.02 and taken 10 mV lower on the gate
+    assert switch.conductance(gate) == pytest.approx(1.02 * plain.conductance(gate - 0.01), rel=1e-9)
+    assert switch.conductance(gate)[0] < 1.02 * plain.conductance(gate)[0]
+
+
+# the 5 MHz product split against a code's sensitivity
+
+def test_split_of_a_known_phasor():
+    assert model.split_phasor(3 + 4j, 2.0) == pytest.approx((3.0, 4.0))
+    assert model.split_phasor(3 + 4j, -2.0) == pytest.approx((-3.0, -4.0))
+    assert model.split_phasor(3 + 4j, 2j) == pytest.approx((4.0, -3.0))
+    assert model.split_phasor(4 + 3j, 2j) == pytest.approx((3.0, -4.0))
+    assert model.split_phasor(2j, 3 + 0j) == pytest.approx((0.0, 2.0))
+    assert model.split_phasor(2.0, 3j) == pytest.approx((0.0, -2.0))
+
+
+def test_in_phase_part_is_what_a_code_nulls():
+    phasor, sensitivity = 5e-6 - 2e-6j, 1.5e-6 + 0.8e-6j
+    in_phase, quadrature = model.split_phasor(phasor, sensitivity)
+    codes = np.linspace(-10, 10, 20001)
+    left = np.abs(phasor + codes * sensitivity)
+    assert left.min() == pytest.approx(abs(quadrature), rel=1e-4)
+    assert codes[np.argmin(left)] == pytest.approx(-in_phase / abs(sensitivity), abs=2e-3)
+    assert np.hypot(in_phase, quadrature) == pytest.approx(abs(phasor))
+
+
+def test_split_refuses_a_dead_or_garbled_sensitivity():
+    with pytest.raises(model.ModelError):
+        model.split_phasor(1 + 1j, 0.0)
+    with pytest.raises(model.ModelError):
+        model.split_phasor(1 + 1j, complex(np.nan, 1.0))
+    with pytest.raises(model.ModelError):
+        model.split_phasor(complex(np.inf, 0.0), 1.0)
