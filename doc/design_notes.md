@@ -180,7 +180,20 @@ The short benches were run once at eight corners that cross the locked ones (`do
 | 4 | 16, 16 | 49.9, 60.3 | 46.1, 77.4 | 54.3, 66.0 |
 | 4 | 31, 15 | 43.2, 59.9 | 58.1, 70.0 | 44.6, 62.4 |
 
-With the split every figure lies within 6 dB of the transistors' (the worst 5.7 dB), and the zeros of the two seeds move to codes 15.2 and 23.4 (seed 2) and 9.1 and 17.8 (seed 4), all inside the range. This was run on the kept block runs with a copy of the model, and it is not yet in `tarmix/model.py`, so the trim bench's codes and IIP2 figures in the datasheet and README are those of the model as built. It stands in `signoff/pending` as `model-mismatch-split`.
+With the split every figure lies within 6 dB of the transistors' (the worst 5.7 dB), and the zeros of the two seeds move to codes 15.2 and 23.4 (seed 2) and 9.1 and 17.8 (seed 4), all inside the range. This was first run on the kept block runs with a copy of the model. The datasheet and README still give the trim bench's codes and IIP2 figures of the model as built, and the item stands in `signoff/pending` as `model-mismatch-split`.
+
+**The split as built.** The model carries the split from revision 78423a4 on. `fit_mismatch` in `tarmix/model.py` fits b_k and t_k of each switch to its conductance curve from the switch deck against switch i1, by Gauss-Newton from the linearised form, and `Switch` applies the same pair to the conductance harmonics and to the full channel current of the harmonic balance, so the small-signal network and the residual agree. A fit whose largest miss exceeds 1% of the curve's largest conductance stops the build. Over seeds 1 to 4 at the four corners of the trim bench the largest miss is 0.18% (seed 3, ff_cold). At tt the thresholds lie between -10.1 and +13.3 mV from i1's and the current factors between -2.4% and +4.7%. The trim bench (`signoff sim signoff/tarmix.toml trim --corner tt --samples 4` on revision 78423a4) gives:
+
+| seed | zeros I, Q (codes) | codes I, Q | IIP2 (dBm) | untrimmed (dBm) | held, worst other corner (dBm) | quadrature part alone, I, Q (dBm) |
+|---|---|---|---|---|---|---|
+| 1 | 10.52, 17.69 | 10, 17 | 72.33 | 57.28 | 53.64 (ss_hot) | 73.06, 94.43 |
+| 2 | 15.35, 23.48 | 15, 23 | 63.80 | 53.51 | 51.03 (ss_hot) | 63.89, 65.18 |
+| 3 | 16.72, 14.27 | 16, 14 | 73.41 | 66.55 | 55.10 (ss_hot) | 76.69, 73.79 |
+| 4 | 9.71, 17.72 | 9, 17 | 70.16 | 55.01 | 49.27 (ss_hot) | 70.60, 73.41 |
+
+The zeros of seed 2 lie within 0.15 codes of those found with the copy, and those of seed 4 within 0.6 codes (I) and 0.1 codes (Q). The same run's block runs at tt, read with this model at the codes of the table above, give 62.8 and 53.5 dBm (seed 2, codes 16, 16), 52.1 and 63.0 dBm (seed 2, codes 6, 25), 55.0 and 66.3 dBm (seed 4, codes 16, 16) and 44.9 and 62.5 dBm (seed 4, codes 31, 15). That is within 0.8 dB of the copy and within 5.9 dB of the transistors, the worst being path Q of seed 4 at mid-scale. Every search ended on the code below its zero, so the in-phase part left at the searched codes is 0.6 to 1.9 uV at the output on every path, always below the zero, and that part alone would leave an IIP2 of 75 to 84 dBm. The quadrature part, 0.2 to 6.7 uV, sets the trimmed figure of seed 2. Held at ss_hot, the code of seed 4 leaves 49.27 dBm, below the 50 dBm of the held row.
+
+The fit and the split add about 13 s of CPU time to a seed, against about 2.5 CPU minutes for each of its four model builds (144 s of wall time for one build at tt with nothing beside it). The run above took 47 min 47 s of wall time and 59 CPU minutes, two samples at a time on a machine shared with other simulations.
 
 ## Run times of this release
 
