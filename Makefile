@@ -3,7 +3,7 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/trim_search/base/6_final.gds
 RECEIVER_BENCHES := gain dcop s11 noise tia_loop buffer_loop startup tia_restart
 DESIGN_BENCHES := lnta_block
 
-.PHONY: all typical test pytest signoff trim_coupling iip3 iip2 crossed crossed_record plots gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
+.PHONY: all typical test pytest signoff trim_coupling iip3 iip2 blocker_step crossed crossed_record plots gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
 
 all: typical
 
@@ -32,6 +32,15 @@ iip2: layout
 	$(if $(strip $(IIP2_RUNS)),,$(error IIP2_RUNS names no run, e.g. IIP2_RUNS="1:16:16 2:16:16"))
 	python3 -m tarmix.two_tone iip2 --tag $(RECORD_TAG) --core build/layout/core.pex.spice \
 		--runs "$(IIP2_RUNS)" $(foreach model,$(MODEL_IIP2),--model-iip2 $(model)) --record doc/iip2_record.md
+
+# the tester's blocker step at three code pairs per seed, e.g. BLOCKER_SEEDS="1 2 4", and the model's zeros
+# as SEED:ZERO_I:ZERO_Q, e.g. MODEL_ZEROS="1:15.2:23.4"
+BLOCKER_SEEDS ?= 1 2 4
+MODEL_ZEROS ?=
+blocker_step: layout
+	$(if $(strip $(BLOCKER_SEEDS)),,$(error BLOCKER_SEEDS names no seed, e.g. BLOCKER_SEEDS="1 2 4"))
+	python3 -m tarmix.blocker_step record --tag $(RECORD_TAG) --core build/layout/core.pex.spice \
+		--seeds "$(BLOCKER_SEEDS)" --model-zeros "$(MODEL_ZEROS)" --record doc/blocker_step_record.md
 
 # the datasheet's plots, from the block runs and figures that the last signoff run of tarmix.toml left in build/
 plots:

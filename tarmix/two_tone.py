@@ -196,7 +196,8 @@ def inputs_digest(folder):
 
 # runs
 
-def run_ngspice(folder):
+def run_ngspice(folder, read=None):
+    """Runs the folder's deck and returns its figures, read by read(folder), by default as a two-tone run."""
     with open(os.path.join(folder, "run.inputs"), "w") as out:
         out.write(inputs_digest(folder) + "\n")
     start = time.monotonic()
@@ -210,7 +211,7 @@ def run_ngspice(folder):
         json.dump(timing, out)
     if process.returncode != 0:
         raise TwoToneError(f"ngspice exited with {process.returncode} in {folder}")
-    return read_run(folder)
+    return (read or read_run)(folder)
 
 
 def read_run(folder):
@@ -462,7 +463,7 @@ def parse_runs(text):
         raise TwoToneError("no run is given")
     for seed in {run[0] for run in runs}:
         if sum(run[0] == seed for run in runs) > RUNS_PER_SEED:
-            raise TwoToneError(f"seed {seed} has more than {RUNS_PER_SEED} runs, which run one after another")
+            raise TwoToneError(f"seed {seed} has more than {RUNS_PER_SEED} runs, which run side by side")
     return runs
 
 
@@ -476,8 +477,8 @@ def parse_models(words):
     return models
 
 
-def run_folder(base, seed, code_i, code_q):
-    return os.path.join(base, "spec", "iip2", f"tt_sample_{seed}", f"codes_{code_i}_{code_q}")
+def run_folder(base, seed, code_i, code_q, bench="iip2"):
+    return os.path.join(base, "spec", bench, f"tt_sample_{seed}", f"codes_{code_i}_{code_q}")
 
 
 def signoff_sim(args, log):
@@ -543,8 +544,17 @@ def iip2_section(tag, revision, tstop, gain_dbm, gain, runs, results, folders, d
         lines.append(f"| {run[0]} | {run[1]} | {run[2]} | {abs(result.last[0]):.3f} | {abs(result.last[1]):.3f}"
                      f" | {shown[0]} | {shown[1]} | {'' if value is None else f'{value:.2f}'}"
                      f" | {model_text} | {difference} | {run_cells(result, folders[run])}")
-    lines += ["", "| seed | code I | code Q | figure | this run (mV) | mismatch bench (mV) | difference (uV) |",
-              "|---|---|---|---|---|---|---|"]
+    draw_text, matched = draw_lines(runs, results, draws)
+    lines += [""] + draw_text
+    failed = any(isinstance(results[run], str) for run in runs) or not gains or not matched
+    return "\n".join(lines), figures, failed
+
+
+def draw_lines(runs, results, draws):
+    """The table of each read run's operating point against the mismatch bench's, its verdict, and whether
+    every run drew the sign-off's mismatch."""
+    lines = ["| seed | code I | code Q | figure | this run (mV) | mismatch bench (mV) | difference (uV) |",
+             "|---|---|---|---|---|---|---|"]
     largest = 0.0
     for run in runs:
         result = results[run]
@@ -564,13 +574,15 @@ def iip2_section(tag, revision, tstop, gain_dbm, gain, runs, results, folders, d
     else:
         verdict = (f"The draws do not match the sign-off's. A figure differs from the mismatch bench's by"
                    f" {1000 * largest:.3g} uV, more than {1000 * DRAW_TOLERANCE_MV:g} uV.")
-    lines += ["", verdict, ""]
-    failed = any(isinstance(results[run], str) for run in runs) or not gains or not matched
-    return "\n".join(lines), figures, failed
+    return lines + ["", verdict, ""], matched
 
 
-def sample(runs_text, tstop):
-    """The command of the records configuration's bench: this sample's runs, one after another."""
+def sample_runs(runs_text, params, read, report):
+    """A command bench's sample under signoff: its own runs, side by side.
+
+    params(code_i, code_q) gives a run's deck parameters, read(folder) its figures, and report(result)
+    prints them for signoff.
+    """
     try:
         seed = int(os.environ["SIGNOFF_SEED"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -579,21 +591,42 @@ def sample(runs_text, tstop):
         raise TwoToneError("the sample command runs under signoff, which sets SIGNOFF_SEED, _HEADER,"
                            " _NETLIST and _DIR") from None
     mine = [run for run in parse_runs(runs_text) if run[0] == seed]
-    failed = False
+    folders = []
     for _, code_i, code_q in mine:
         folder = os.path.join(base, f"codes_{code_i}_{code_q}")
-        write_sampled(folder, {**IIP2_TONES, "dbm1": IIP2_DBM, "dbm2": IIP2_DBM,
-                               "code_i": code_i, "code_q": code_q, "tstop": tstop}, header, netlist)
+        write_sampled(folder, params(code_i, code_q), header, netlist)
+        folders.append(folder)
+
+    def one(folder):
         try:
-            result = run_ngspice(folder)
+            return run_ngspice(folder, read), None
         except TwoToneError as error:
+            return None, error
+
+    failed = False
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(folders), 1)) as pool:
+        outcomes = list(pool.map(one, folders))
+    for result, error in outcomes:
+        if error is None:
+            report(result)
+        else:
             print(error, file=sys.stderr)
             failed = True
-            continue
-        print(f"im2_i_uv = {abs(result.last[0]):.6g}")
-        print(f"im2_q_uv = {abs(result.last[1]):.6g}")
     print(f"runs = {len(mine)}")
     return 1 if failed else 0
+
+
+def sample(runs_text, tstop):
+    """The command of the records configuration's iip2 bench."""
+    def params(code_i, code_q):
+        return {**IIP2_TONES, "dbm1": IIP2_DBM, "dbm2": IIP2_DBM, "code_i": code_i, "code_q": code_q,
+                "tstop": tstop}
+
+    def report(result):
+        print(f"im2_i_uv = {abs(result.last[0]):.6g}")
+        print(f"im2_q_uv = {abs(result.last[1]):.6g}")
+
+    return sample_runs(runs_text, params, read_run, report)
 
 
 def append(record, text):

@@ -6,6 +6,11 @@ tarmix two tones below the lo, phasors at the baseband offset
 .param code_i=16 code_q=16 tstop=600n twin=200n fbb=5meg
 * tone offsets below the lo, available power per tone, tone2=0 for a single tone
 .param off1=190meg off2=195meg dbm1=-30 dbm2=-30 tone2=1
+* tone 1 from time zero, or from ton1 after a linear ramp of tramp1 when ton1 is above zero. a ramp of
+* whole periods of off1 starts the tone's beat at baseband without a kick that the tia pole would hold
+.param ton1=0 tramp1={1/off1}
+* start of the saved waveforms, ton1-2*twin for the dc step of tone 1
+.param tsave={tstop-2*twin}
 .param emf1={sqrt(0.4*pow(10, dbm1/10))} emf2={tone2*sqrt(0.4*pow(10, dbm2/10))}
 .param f1={flo-off1} f2={flo-off2}
 
@@ -14,8 +19,12 @@ vrf vdd_rf 0 {vdd}
 vlo vdd_lo 0 {vdd}
 vbb vdd_bb 0 {vdd}
 
-* two tones from time zero through 50 ohm
+* two tones through 50 ohm
+.if (ton1 == 0)
 vsrc src 0 dc 0 sin(0 {emf1} {f1})
+.else
+bsrc src 0 v = {emf1}*sin(2*pi*{f1}*time)*min(1, max(0, (time - {ton1})/{tramp1}))
+.endif
 vsrc2 src2 src dc 0 sin(0 {emf2} {f2})
 rsrc src2 rf_in 50
 
@@ -51,8 +60,8 @@ xtop rf_in lo_0 lo_90 lo_180 lo_270 out_i_p out_i_n out_q_p out_q_n
 .options method=gear reltol=1e-3
 .save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
 .save v(xtop.vg_ip) v(xtop.vg_in) v(xtop.vg_qp) v(xtop.vg_qn)
-.csparam tstop={tstop} twin={twin} fbb={fbb}
-.tran 5p {tstop} {tstop-2*twin} 5p
+.csparam tstop={tstop} twin={twin} fbb={fbb} ton1={ton1}
+.tran 5p {tstop} {tsave} 5p
 
 .control
 * operating point with the lo static, read as in the mismatch bench
@@ -101,5 +110,24 @@ let dc_i_uv = dc_i*1e6
 let dc_q_uv = dc_q*1e6
 print bb_i_re_uv bb_i_im_uv bb_q_re_uv bb_q_im_uv
 print early_i_re_uv early_i_im_uv early_q_re_uv early_q_im_uv dc_i_uv dc_q_uv
+
+* dc of each output in the two windows before ton1 and in the window before the last
+if ton1 > 0
+  let tb0 = ton1 - 2*twin
+  let tb1 = ton1 - twin
+  meas tran off_early_i avg vi from=$&tb0 to=$&tb1
+  meas tran off_early_q avg vq from=$&tb0 to=$&tb1
+  meas tran off_i avg vi from=$&tb1 to=$&ton1
+  meas tran off_q avg vq from=$&tb1 to=$&ton1
+  meas tran on_early_i avg vi from=$&tw0 to=$&tw1
+  meas tran on_early_q avg vq from=$&tw0 to=$&tw1
+  let off_early_i_uv = off_early_i*1e6
+  let off_early_q_uv = off_early_q*1e6
+  let off_i_uv = off_i*1e6
+  let off_q_uv = off_q*1e6
+  let on_early_i_uv = on_early_i*1e6
+  let on_early_q_uv = on_early_q*1e6
+  print off_early_i_uv off_early_q_uv off_i_uv off_q_uv on_early_i_uv on_early_q_uv
+end
 .endc
 .end

@@ -6,7 +6,7 @@ Each path's IM2 is referred to the input through that path's in-band gain withou
 
 ## Seeds
 
-A run at seed N must draw the mismatch that the sign-off draws for its sample N. The runs are therefore made by the command bench `iip2` of `benches/records/records.toml` through `signoff sim`. That configuration includes `signoff/tarmix.toml`, so it has the same cells, corner and kit header, and it is kept out of `signoff/` because CI runs every configuration there. For sample N signoff hands the command a header with the kit's mismatch sections and `.option seed=N`, and a netlist with every cell and the core from its extraction. Each deck includes the header, the netlist, `cells/tarmix.spice` and the two-tone deck, whose first instance is `xtop`, as the sign-off's decks do. A sample runs its code pairs one after another, at most four of them, and up to three samples run at a time.
+A run at seed N must draw the mismatch that the sign-off draws for its sample N. The runs are therefore made by the command bench `iip2` of `benches/records/records.toml` through `signoff sim`. That configuration includes `signoff/tarmix.toml`, so it has the same cells, corner and kit header, and it is kept out of `signoff/` because CI runs every configuration there. For sample N signoff hands the command a header with the kit's mismatch sections and `.option seed=N`, and a netlist with every cell and the core from its extraction. Each deck includes the header, the netlist, `cells/tarmix.spice` and the two-tone deck, whose first instance is `xtop`, as the sign-off's decks do. A sample runs its code pairs side by side, at most four of them, and up to three samples run at a time.
 
 Every run also reads the operating point with the LO static: the differential output offset of each TIA and the output of each trim DAC (vg_p - vg_n). `make iip2` runs the mismatch bench of `signoff/tarmix.toml` at tt and compares these with its figures for the same seed, the DAC outputs at the run's codes and the TIA offsets at mid-scale only, where that bench reads them. A difference above 1 uV fails the record. Between seeds the DAC output at mid-scale spreads by about 20 uV rms and the TIA offsets by 0.6 to 0.9 mV rms, so a run that drew another seed cannot pass.
 
