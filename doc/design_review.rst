@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below was worked as a concrete case, and the plan was fixed before the circuits were drawn up.
 A second set of cases, found later by reading the plan and the specification, is in the second table.
-The third table holds the cases found by running the first release again, in a fresh clone and beyond its own benches.
+The third table holds the cases found by running the first release again, in a fresh clone and beyond its own benches, and the fourth those found the same way in the second release.
 Benches named here are decks in ``benches/`` and rows are those of ``signoff/tarmix.toml``.
 
 First review
@@ -27,7 +27,7 @@ First review
    * - R2
      - vcm and the gate bias were constant-gm currents through resistors, which drift 0.6 to 1.5 times over temperature. At ss_hot the TIA tail lost its headroom and the gate peak reached 1.65 V.
      - serious
-     - vcm is a buffered rppd ratio of vdd_bb (VDD/3). vgb is VDD/6 plus a diode-connected replica switch's VGS, buffered. The TIA input pair is 0.3 um long. The constant-gm current sets only currents.
+     - vcm is a buffered rppd ratio of vdd_bb (VDD/3). vgb was VDD/6 plus a diode-connected replica switch's VGS, buffered, and is now one reference unit through an rppd resistor plus that VGS (case G5). The TIA input pair is 0.3 um long.
      - ``dcop`` at all four corners, with rows on vcm, least tail VSD, peak switch VGS and peak gate voltage.
    * - R3
      - With AC-coupled gates a static LO leaves all eight switches off, so a frozen LO phase needed an ideal source on the gate bias.
@@ -86,7 +86,7 @@ Second review
      - Cs blocks DC, so R_F alone sets the TIA input common mode. If the outputs go to the supply at power-up the PMOS pair cuts off, and a CMFB that only trims the first-stage sinks cannot bring the first stage up.
      - serious
      - The CMFB reference half drives current straight into the first-stage outputs. With the outputs high the sinks lose their gate while that current remains, so the first stage rises with the input pair off.
-     - ``tia_restart`` holds both TIAs' inputs and outputs at the supply through the initial solution and releases them. ``startup`` ramps the whole receiver from zero. Both are held by rows on the output common-mode error.
+     - ``tia_restart`` holds both TIAs' inputs and outputs at the supply through 1 ohm that fades out between 1 and 2 ns (case G3). ``startup`` ramps the whole receiver from zero. Both are held by rows on the output common-mode error.
    * - S2
      - A trim bench that searches at every corner hides the drift of a code searched once at typical.
      - serious
@@ -143,3 +143,49 @@ F5 is serious and the others are minor.
      - serious
      - The trim offset raised a common-mode voltage at the shared RF nodes that reached the next mixer's switches. 20 pF from the balun centre tap to ground and 0.3 pF from each RF node to ground give it a low impedance. Cause and trials are in ``doc/design_notes.md``.
      - ``make trim_coupling``, recorded before and after the fix in ``doc/trim_coupling.md`` (cross over own 1.65 before, 0.24 after). The model carries the coupling through the shared RF node, and the trim bench's searches settle within the row ``trim_settled`` for every seed, in the order I, Q, I, Q of ``doc/trim_procedure.md``.
+
+Review of the second release
+----------------------------
+
+The release with the drawn core, the model, the trim search and the datasheet was run again in a fresh clone, at two mismatch draws that no bench uses, and at crossed corners.
+G1, G2, G4, G5 and G6 are serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At two held-out draws the model's searched codes read 44.9 and 50.0 dBm on transistors, no better than untrimmed, while the transistors' own zeros lie inside the range and reach 63.7 and 64.8 dBm. The model took each switch's current-factor mismatch as a threshold offset.
+     - serious
+     - Each switch's conductance is fitted as (1 + b) g_1(vg - t) against switch i1, and the pair scales its current and shifts its gate in the conductance harmonics and in the residual current alike (``tarmix/model.py``). The trim bench prints the in-phase and quadrature parts of each path's 5 MHz IM2 at the searched codes.
+     - ``make blocker_step`` records the tester's own measurement on transistors (the DC step of each output for a -20 dBm blocker 190 MHz below, at three code pairs) at seeds 1, 2 and 4 with the model's zeros beside it (``doc/blocker_step_record.md``), and ``make iip2`` the IIP2 at the codes that a search on that map stores (``doc/iip2_record.md``).
+   * - G2
+     - The held-code row trims a typical die and holds its code on a slow or fast die, and never drifts a typical die over temperature and supply.
+     - serious
+     - Not built yet: a row that searches each process at 27 C and 1.2 V and holds the code at the locked corners' temperature and supply.
+     - Not built yet, listed in ``signoff/pending``.
+   * - G3
+     - At ss_cold and the cold slow crossed corners ngspice reached the restart bench's initial solution only through its transient fallback, which dropped the ``.ic`` hold, so the row was met without a recovery.
+     - minor
+     - The eight baseband nodes are held at vdd_bb through 1 ohm that fades out between 1 and 2 ns, so the hold is part of the circuit in every initial solution.
+     - ``tia_restart`` prints how far the nearer TIA's outputs start from vcm, held at 0.5 V or more by the project row ``restart_start`` at every corner, and ``make crossed`` (``doc/crossed_corners.md``).
+   * - G4
+     - CI took 55 min 23 s and 230 CPU minutes on a shared 8-core machine, and would not end within 120 minutes on 2 cores.
+     - serious
+     - Not built yet: time each block-run deck, run only what each bench needs, and share builds within a bench.
+     - The wall and CPU time of ``.ci/run`` in ``doc/design_notes.md``. ``ci-time`` stands in ``signoff/pending``.
+   * - G5
+     - The switch gate peaked at 1.686 V at ss, -30 C, 1.32 V, over its 1.6 V row, because vgb followed the slow NMOS threshold and the coupled swing followed vdd_lo.
+     - serious
+     - The replica's source follows one reference unit through an rppd resistor in place of VDD/6. That voltage rises with temperature as the replica threshold falls and does not follow the supply, so vgb holds over temperature and supply while keeping its value at ss_hot.
+     - ``make crossed`` at ten crossed corners, with the gate peak at most 1.595 V (ss_hot_high_bcs), and ``dcop`` at the locked corners. The model's IIP3 at ss_hot is -4.39 dBm against -4.59 dBm before.
+   * - G6
+     - The trim procedure passes a die whose residual step is at most 30 uV, which fails a slow die at its best code because the step per code grows about 2.2 times from tt to ss_hot.
+     - serious
+     - Not built yet: a pass rule that holds for any step size, checked at each process's search.
+     - Not built yet, listed in ``signoff/pending``.

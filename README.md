@@ -7,7 +7,7 @@ Tarmix is a SAW-less current-mode receive downconverter hard macro for the 2110 
                                     Ls                                                  +-- mixer Q -- TIA Q --> out_q_p, out_q_n
  lo_0 lo_90 lo_180 lo_270 --> four LO drivers --Cc, one per switch--> eight switch gates, each biased through its own Rb
  trim_i[4:0] --> DAC I --> vg_ip, vg_in           trim_q[4:0] --> DAC Q --> vg_qp, vg_qn
- bias: constant gm with start-up for currents, vcm = VDD/3 and vgb = vcm + switch threshold - 0.2 V, buffered
+ bias: constant gm with start-up, vcm = VDD/3, vgb = reference current x rppd + replica switch VGS, buffered
  freeze --> pull devices: mixer I phase-0 gates to vdd_lo, every other gate to vss
 ```
 
@@ -84,7 +84,7 @@ On transistors at tt with the extracted core, the out-of-band IIP3 is 1.62 dBm o
 
 The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`).
 
-The short benches were also run once outside CI at eight corners that cross process, supply, temperature and passives inside the specified ranges (`make crossed`, recorded in `doc/crossed_corners.md`). Signoff gives every measured row there as met except the peak switch gate voltage, which reads 1.686 V at ss_cold_high and 1.657 V at sf_cold_high_wcs against its limit of 1.6 V, because the slow NMOS threshold at -30 C raises vgb under the LO swing of the 1.32 V supply. The gain at those two corners is 34.86 and 35.00 dB. At ss_cold, ss_cold_high, ss_cold_low_bcs and sf_cold_high_wcs ngspice reaches the initial solution of the restart bench only by its transient fallback, which drops the held outputs, so the restart figure there tests no recovery.
+The short benches were also run once outside CI at ten corners that cross process, supply, temperature and passives inside the specified ranges (`make crossed` on revision 3fe208c, recorded in `doc/crossed_corners.md`). Signoff gives every row there as met. The peak switch gate voltage is highest at ss with bcs passives, 85 C and 1.32 V, where it reads 1.595 V against its limit of 1.6 V, and 1.585 V at ss_cold_high, where it read 1.686 V before the gate bias followed the reference current (`doc/design_notes.md`). The restart bench holds the baseband nodes at the supply through a fading 1 ohm, and at every crossed corner the nearer TIA's outputs started at least 0.64 V from vcm.
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 

@@ -9,7 +9,7 @@ Tarmix is a SAW-less current-mode receive downconverter hard macro for the 2110 
                                     Ls                                                  +-- mixer Q -- TIA Q --> out_q_p, out_q_n
  lo_0 lo_90 lo_180 lo_270 --> four LO drivers --Cc, one per switch--> eight switch gates, each biased through its own Rb
  trim_i[4:0] --> DAC I --> vg_ip, vg_in           trim_q[4:0] --> DAC Q --> vg_qp, vg_qn
- bias: constant gm with start-up for currents, vcm = VDD/3 and vgb = vcm + switch threshold - 0.2 V, buffered
+ bias: constant gm with start-up, vcm = VDD/3, vgb = reference current x rppd + replica switch VGS, buffered
  freeze --> pull devices: mixer I phase-0 gates to vdd_lo, every other gate to vss
  trim_search (logic, 61.44 MHz) --> trim_i, trim_q during the production trim
 ```
