@@ -87,42 +87,39 @@ The switches set the IIP3 at every corner, because the TIA inputs present 31 to 
 
 ### IIP2 and trim
 
-IIP2 is taken with two tones 190 and 195 MHz below the channel at -30 dBm each. Each seed of the mismatch run is trimmed as on the tester, by the RTL search around the model at tt in the order of the trim procedure (`doc/trim_procedure.md`), and its code is then held at the other corners.
+IIP2 is taken with two tones 190 and 195 MHz below the channel at -30 dBm each. Each seed of the mismatch run is trimmed as on the tester, by the RTL search around the model at tt in the order of the trim procedure (`doc/trim_procedure.md`), and its code is then held at the other corners. The model carries each switch's mismatch as a threshold and a current factor, fitted against one switch's conductance over gates of 1.0 to 1.7 V.
 
 | parameter | worst of 10 seeds | seed | limit | source |
 |---|---|---|---|---|
-| IIP2 after trim at tt (dBm) | 58.1 | 4 | at least +50 | model |
-| IIP2 after trim at tt, stretch (dBm) | 58.1 | 4 | at least +60, stretch, missed by seed 4 alone | model |
-| IIP2 untrimmed, codes 16 (dBm) | 46.1 | 4 | printed | model |
-| IIP2 with the code held at the worst other corner (dBm) | 42.0 | 4 | at least +50, not met, pending | model |
-| searched code from the best code in range (codes) | 0.93 | 1 | at most 1.5 | model and RTL |
+| IIP2 after trim at tt (dBm) | 62.1 | 9 | at least +50 (+60, stretch) | model |
+| IIP2 untrimmed, codes 16 (dBm) | 49.7 | 9 | printed | model |
+| IIP2 with the code held at the worst other corner (dBm) | 51.6 | 4 | at least +50 | model |
+| searched code from the best code in range (codes) | 0.93 | 8 | at most 1.5 | model and RTL |
 
-| seed | codes I, Q | zeros I, Q | IIP2 at tt (dBm) | untrimmed (dBm) | ss_hot | ss_cold | ff_cold | held, worst (dBm) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 21, 12 | 21.9, 12.9 | 69.3 | 57.0 | 49.3 | 55.8 | 62.4 | 49.3 |
-| 2 | 6, 25 | 6.6, 25.6 | 64.1 | 51.2 | 55.5 | 54.4 | 58.9 | 54.4 |
-| 3 | 6, 13 | 6.4, 13.6 | 71.4 | 53.1 | 61.5 | 55.3 | 63.0 | 55.3 |
-| 4 | 31, 15 | 35.9, 15.9 | 58.1 | 46.1 | 42.0 | 55.2 | 63.6 | 42.0 |
-| 5 | 5, 18 | 5.2, 18.6 | 73.6 | 50.0 | 55.3 | 56.0 | 66.1 | 55.3 |
-| 6 | 12, 21 | 12.9, 21.1 | 63.1 | 56.1 | 50.9 | 50.6 | 56.4 | 50.6 |
-| 7 | 5, 23 | 5.2, 23.4 | 75.0 | 51.0 | 59.6 | 55.1 | 70.5 | 55.1 |
-| 8 | 13, 29 | 13.1, 29.4 | 72.7 | 49.2 | 55.2 | 49.9 | 66.9 | 49.9 |
-| 9 | 13, 19 | 13.5, 19.9 | 61.7 | 57.9 | 48.1 | 49.1 | 56.4 | 48.1 |
-| 10 | 6, 14 | 6.0, 14.2 | 68.6 | 51.6 | 65.2 | 56.8 | 66.1 | 56.8 |
+| seed | codes I, Q | zeros I, Q | IIP2 at tt (dBm) | untrimmed (dBm) | ss_hot | ss_cold | ff_cold | held, worst (dBm) | quadrature part alone, I, Q (dBm) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 10, 18 | 10.4, 18.2 | 72.8 | 54.5 | 54.9 | 54.9 | 70.7 | 54.9 | 73.2, 94.7 |
+| 2 | 16, 22 | 16.5, 22.9 | 63.6 | 52.4 | 56.1 | 53.3 | 58.5 | 53.3 | 63.9, 65.3 |
+| 3 | 17, 14 | 17.8, 14.3 | 70.2 | 63.9 | 55.6 | 52.8 | 64.4 | 52.8 | 75.9, 74.5 |
+| 4 | 9, 18 | 9.3, 18.2 | 70.6 | 51.7 | 51.6 | 54.1 | 65.6 | 51.6 | 70.7, 73.8 |
+| 5 | 14, 17 | 14.7, 17.7 | 70.4 | 63.7 | 74.9 | 58.2 | 68.4 | 58.2 | 85.5, 83.3 |
+| 6 | 24, 18 | 24.2, 18.1 | 64.2 | 50.4 | 58.1 | 57.7 | 60.9 | 57.7 | 64.9, 64.2 |
+| 7 | 10, 9 | 10.1, 9.2 | 73.2 | 51.6 | 55.4 | 57.4 | 64.6 | 55.4 | 73.4, 75.7 |
+| 8 | 17, 7 | 17.3, 7.9 | 69.2 | 50.4 | 56.8 | 54.0 | 62.3 | 54.0 | 70.0, 73.7 |
+| 9 | 19, 5 | 19.9, 5.9 | 62.1 | 49.7 | 56.6 | 53.0 | 60.4 | 53.0 | 66.0, 62.4 |
+| 10 | 17, 13 | 17.4, 13.6 | 67.2 | 62.0 | 58.6 | 54.9 | 63.3 | 54.9 | 67.8, 76.3 |
 
-The held figure misses +50 dBm for 4 of the ten seeds. The IM2 that the code cancels at tt is partly the TIA input pairs' own, and the switches' and the pairs' IM2 move differently between corners, so a code searched once at tt leaves a residual elsewhere. Three attempts are recorded in `doc/attempts`, and the row stands pending.
+The trimmed IIP2 is limited by the quadrature part of the 5 MHz product, which no code cancels. The trim bench splits each path's product at the searched code into the part along the code's own effect and the part across it, and the last column gives the IIP2 that the part across it alone would leave. It sets the trimmed figure within 1 dB for eight of the ten seeds. At seeds 3 and 5 the in-phase part that the search leaves, because it ends on the code below the zero, sets it (2.6 to 3.2 uV at the output). The code is held at every corner with the corner's own block runs, so this row adds a process change, which a trimmed die never has, to its drift over temperature and supply.
 
-On transistors at tt with each seed's own mismatch, the records of `make iip2` (`doc/iip2_record.md`) give:
+On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make blocker_step` on revision 633e1d9, `doc/blocker_step_record.md`): the DC step of each output when a -20 dBm blocker 190 MHz below the channel is switched on, at three code pairs. Each DAC code moves its own path's step by 27.9 to 32.0 uV, against 28.5 to 32.6 uV on the model, and the other path's by under 0.6 uV. The zeros differ, as the table shows, and the model's searched codes are therefore not yet confirmed on transistors.
 
-| seed | codes I, Q | transistors, worse path (dBm) | model, worse path (dBm) | record |
-|---|---|---|---|---|
-| 1 | 16, 16 | 53.16 | 57.0 | revision 10f0e58 |
-| 2 | 16, 16 | 53.14 | 51.2 | revision 10f0e58 |
-| 2 | 6, 25 | 52.80 | 64.1 | revision 206091d |
-| 4 | 16, 16 | 49.91 | 46.1 | revision 206091d |
-| 4 | 31, 15 | 43.17 | 58.1 | revision 206091d |
+| seed | zeros on transistors I, Q | zeros on the model I, Q | transistors less model (codes) |
+|---|---|---|---|
+| 1 | 7.42, 18.06 | 10.41, 18.20 | -2.99, -0.14 |
+| 2 | 15.55, 24.14 | 16.47, 22.87 | -0.92, +1.27 |
+| 4 | 3.05, 15.27 | 9.32, 18.17 | -6.27, -2.90 |
 
-The model's figures are those of the trim bench in the run named above. At the searched codes the transistors read 11 to 15 dB below the model, and seed 4's searched code makes path I worse than untrimmed. The model takes each switch's mismatch as one gate offset, which lumps the current factor's mismatch into the threshold. Split into the two, the model agrees with all four transistor runs within 6 dB and puts both seeds' zeros inside the range (`doc/design_notes.md`), but that split is not yet in the model whose figures fill the tables above, so the trimmed IIP2 figures of this datasheet are not yet confirmed by transistors.
+The runs of that record also drift by 3.7 to 14.1 uV between their two windows without the blocker, more than the record allows, so a transistor zero may be off by up to about 2 codes. Both stand in `signoff/pending`.
 
 ![IIP2 against code](iip2_code.png)
 
@@ -136,7 +133,7 @@ The model's figures are those of the trim bench in the run named above. At the s
 | peak switch gate voltage (V) | 1.474 | 1.383 | 1.457 | 1.554 | at most 1.6 | extracted core |
 | trim step at 1.2 V (mV) | 0.500 | 0.500 | 0.494 | 0.502 | 0.45 to 0.55 | schematic |
 
-At crossed corners outside the locked four, run once (`doc/crossed_corners.md`), every short bench's rows are met except the peak switch gate voltage at slow NMOS, -30 C and 1.32 V (1.686 V). At the cold slow corners the restart bench reaches its initial state only through ngspice's transient fallback, which drops the hold at the supply, so its figure there shows no recovery. Both stand pending.
+The gate bias vgb is one reference unit through an rppd resistor plus a replica switch's VGS, which holds the gate peak below 1.6 V at every crossing of process, supply, temperature and passives. At ten crossed corners outside the locked four, run once (`make crossed` on revision 3fe208c, `doc/crossed_corners.md`), every short bench's rows are met, with the gate peak at most 1.595 V (ss, bcs, 85 C, 1.32 V) and the restart bench's outputs starting at least 0.64 V from vcm.
 
 ## Trim search logic
 
