@@ -45,7 +45,7 @@ All figures below come from the `.ci/run` of revision 206091d in a fresh clone w
 | peak switch gate voltage (V) | at most 1.6 | 1.474 | 1.383 | 1.457 | 1.554 | dcop |
 | trim step scaled to 1.2 V (mV) | 0.45 to 0.55 | 0.500 | 0.500 | 0.494 | 0.502 | dcop |
 | TIA common mode from vcm after release from the supply (mV) | at most 20 | 3.14 | 3.67 | 4.07 | 2.93 | tia_restart |
-| nearer TIA's common mode from vcm at the start of the restart (V) | at least 0.5, project row | 0.000 | 0.000 | 0.000 | 0.000 | tia_restart |
+| nearer TIA's common mode from vcm at the start of the restart (V) | at least 0.5, project row | 0.717 | 0.671 | 0.663 | 0.749 | tia_restart |
 | model gain less transistor gain (dB) | at most 1 | 0.07 | 0.09 | 0.08 | 0.05 | gain |
 | out-of-band IIP3, model, worse path (dBm) | at least -10 | 0.53 | -4.59 | -2.23 | 2.30 | model |
 | slope of the model's IM3 over -40 to -30 dBm (dB/dB) | 3 within 0.2 | 2.938 | 2.885 | 2.876 | 2.978 | model |
