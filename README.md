@@ -27,31 +27,31 @@ Tarmix is a SAW-less current-mode receive downconverter hard macro for the 2110 
 
 The core (both mixers and the four LO drivers with their Cc, Rb and freeze pulls) is drawn, and every figure of the receiver simulates it from its layout extraction (wiring capacitance only, each transistor's fingers joined). The LNTA, the TIAs, the bias and the trim DACs are still schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic. Each figure names its bench (a deck in `benches/`) and corner. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
-All figures below come from the `.ci/run` of revision 206091d in a fresh clone with an empty HOME on 2026-12-20, read from its `spec/values.csv` and from the logs of its command benches. The transistor figures are the same as in the run of revision 6c7217b, the first with the drawn core.
+All figures below come from the `.ci/run` of revision c4daa06 in a fresh clone with an empty HOME on 2026-12-20, read from its `spec/values.csv` and from the logs of its command benches, unless a row names another run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| conversion gain (dB, from EMF/2) | at least 25 | 35.05 | 33.04 | 32.99 | 35.60 | gain |
-| power (mW) | at most 36 at tt | 19.72 | | | | gain |
+| conversion gain (dB, from EMF/2) | at least 25 | 34.85 | 33.12 | 32.21 | 35.36 | gain |
+| power (mW) | at most 36 at tt | 19.71 | | | | gain |
 | DSB noise figure, estimate (dB) | at most 7 (5 at tt, stretch) | 3.34 | 5.45 | 4.61 | 2.79 | noise |
 | worst S11, 2.11 to 2.17 GHz (dB) | at most -8 | -27.17 | -18.71 | -15.35 | -19.72 | s11 |
 | TIA differential phase margin, worse TIA (deg) | at least 55 | 87.3 | 87.7 | 84.9 | 86.6 | tia_loop |
 | TIA common-mode phase margin, worse TIA (deg) | at least 55 | 91.6 | 94.5 | 93.4 | 87.8 | tia_loop |
-| bias settling after a 1 us ramp (us) | at most 10 | 0 | 0.17 | 0.13 | 0 | startup |
-| vcm buffer phase margin (deg) | at least 55 | 113.1 | 113.0 | 117.5 | 113.0 | buffer_loop |
-| vgb buffer phase margin (deg) | at least 55 | 73.2 | 72.9 | 74.0 | 74.0 | buffer_loop |
+| bias settling after a 1 us ramp (us) | at most 10 | 0.00 | 0.18 | 0.13 | 0.00 | startup |
+| vcm buffer phase margin (deg) | at least 55 | 113.4 | 113.4 | 117.7 | 113.2 | buffer_loop |
+| vgb buffer phase margin (deg) | at least 55 | 73.5 | 72.7 | 74.4 | 74.3 | buffer_loop |
 | least TIA tail VSD (V) | at least 0.1 | 0.383 | 0.293 | 0.244 | 0.481 | dcop |
-| peak switch VGS (V) | at most 1.32 | 1.077 | 1.024 | 1.097 | 1.118 | dcop |
-| peak switch gate voltage (V) | at most 1.6 | 1.474 | 1.383 | 1.457 | 1.554 | dcop |
-| trim step scaled to 1.2 V (mV) | 0.45 to 0.55 | 0.500 | 0.500 | 0.494 | 0.502 | dcop |
-| TIA common mode from vcm after release from the supply (mV) | at most 20 | 3.14 | 3.67 | 4.07 | 2.93 | tia_restart |
+| peak switch VGS (V) | at most 1.32 | 1.035 | 1.030 | 1.027 | 1.030 | dcop |
+| peak switch gate voltage (V) | at most 1.6 | 1.433 | 1.389 | 1.388 | 1.467 | dcop |
+| trim step scaled to 1.2 V (mV) | 0.45 to 0.55 | 0.500 | 0.500 | 0.495 | 0.503 | dcop |
+| TIA common mode from vcm after release from the supply (mV) | at most 20 | 3.08 | 3.98 | 4.07 | 2.92 | tia_restart |
 | nearer TIA's common mode from vcm at the start of the restart (V) | at least 0.5, project row | 0.717 | 0.671 | 0.663 | 0.749 | tia_restart |
-| model gain less transistor gain (dB) | at most 1 | 0.07 | 0.09 | 0.08 | 0.05 | gain |
-| out-of-band IIP3, model, worse path (dBm) | at least -10 | 0.53 | -4.59 | -2.23 | 2.30 | model |
-| slope of the model's IM3 over -40 to -30 dBm (dB/dB) | 3 within 0.2 | 2.938 | 2.885 | 2.876 | 2.978 | model |
-| baseband pole, model (MHz) | 2.5 to 6 | 3.73 | 3.02 | 3.00 | 4.73 | model |
+| model gain less transistor gain (dB) | at most 1 | 0.07 | 0.09 | 0.10 | 0.06 | gain |
+| out-of-band IIP3, model, worse path (dBm) | at least -10 | -0.49 | -4.39 | -4.44 | 0.68 | model |
+| slope of the model's IM3 over -40 to -30 dBm (dB/dB) | 3 within 0.2 | 2.917 | 2.887 | 2.860 | 2.940 | model |
+| baseband pole, model (MHz) | 2.5 to 6 | 3.74 | 3.01 | 3.05 | 4.75 | model |
 
-The model (`tarmix/model.py`) is built at each bench's own corner from block runs of the receiver (`benches/model/`), and the switches set its IIP3 at every corner (1.25 dBm alone at tt, against 10.15 dBm for the LNTA, 10.02 dBm for the TIA input pairs and 13.80 dBm for the TIA output stages).
+The model (`tarmix/model.py`) is built at each bench's own corner from block runs of the receiver (`benches/model/`), and the switches set its IIP3 at every corner (-0.02 dBm alone at tt, against 9.92 dBm for the LNTA, 10.32 dBm for the TIA input pairs and 14.06 dBm for the TIA output stages).
 
 The trim bench searches each of the 10 seeds with the RTL around the model at tt, in the order of `doc/trim_procedure.md`, and holds the codes at the other corners. The model carries each switch's mismatch as a threshold and a current factor.
 
@@ -68,9 +68,9 @@ The mismatch bench runs at tt with 10 fixed seeds (seed N is sample N). Its two 
 
 | figure | limit | worst of 10 seeds | bench |
 |---|---|---|---|
-| least step of either trim DAC (mV) | above 0 | 0.460 (seed 9) | mismatch |
+| least step of either trim DAC (mV) | above 0 | 0.452 (seed 5) | mismatch |
 | worse TIA differential output offset, LO static (mV) | at most 10 | 1.60 (seed 6) | mismatch |
-| switch-quad gate offset, S1 and S4 against S2 and S3 (mV, printed) | | 4.82 (seed 9, Q), rms 2.18 over 20 quads | mismatch |
+| switch-quad gate offset, S1 and S4 against S2 and S3 (mV, printed) | | 4.82 (seed 9, Q), rms 2.18 over 20 quads, from the run of revision 206091d before the gate bias change | mismatch |
 
 The drawn core has its own sign-off, `signoff/core.toml`, on the core alone from the same extraction. The same run gave SIGNOFF PASS for it: the kit's DRC deck finds no error, LVS matches the schematic (core, mixer and LO driver), the planted layout slip (S3 of each mixer on rf_n) fails LVS, and the `core_block` bench, with the chain's loads on the RF and baseband pins, gives these figures.
 

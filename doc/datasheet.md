@@ -43,18 +43,18 @@ The trim search logic is a separate synthesised block, clocked by the baseband A
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision 206091d in a fresh clone with an empty HOME on 2026-12-20 (`signoff run signoff/tarmix.toml` and `signoff/core.toml`), unless its row names a record. The source column says whether a figure comes from the model, from transistors with the drawn core extracted (the LNTA, TIAs, bias and DACs are schematics with estimated wire loads), or from schematics only. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
+Every figure below comes from the `.ci/run` of revision c4daa06 in a fresh clone with an empty HOME on 2026-12-20 (`signoff run signoff/tarmix.toml` and `signoff/core.toml`), unless its row names a record. The source column says whether a figure comes from the model, from transistors with the drawn core extracted (the LNTA, TIAs, bias and DACs are schematics with estimated wire loads), or from schematics only. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
 ### Conversion
 
 | parameter | condition | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|---|
-| conversion gain (dB) | tone at the LO, from EMF/2 | 35.05 | 33.04 | 32.99 | 35.60 | at least 25 | extracted core |
-| model gain less transistor gain (dB) | same tone | 0.07 | 0.09 | 0.08 | 0.05 | at most 1 | model |
-| baseband pole (MHz) | -3 dB from DC | 3.73 | 3.02 | 3.00 | 4.73 | 2.5 to 6 | model |
+| conversion gain (dB) | tone at the LO, from EMF/2 | 34.85 | 33.12 | 32.21 | 35.36 | at least 25 | extracted core |
+| model gain less transistor gain (dB) | same tone | 0.07 | 0.09 | 0.10 | 0.06 | at most 1 | model |
+| baseband pole (MHz) | -3 dB from DC | 3.74 | 3.01 | 3.05 | 4.75 | 2.5 to 6 | model |
 | DSB noise figure, estimate (dB) | LO frozen | 3.34 | 5.45 | 4.61 | 2.79 | at most 7 | extracted core |
 | worst S11 (dB) | 2.11 to 2.17 GHz, LO frozen | -27.17 | -18.71 | -15.35 | -19.72 | at most -8 | extracted core |
-| supply power (mW) | LO running | 19.72 | | | | at most 36 at tt | extracted core |
+| supply power (mW) | LO running | 19.71 | | | | at most 36 at tt | extracted core |
 
 The gain falls by about 4.4 dB from the LO to 5 MHz away, as the baseband pole of R_F and C_F sets it. The plot below gives the model's gain against the tone's offset from an LO at 2.14 GHz. The gain was simulated with the LO at the band's centre only. Across 2.11 to 2.17 GHz the input match is held by the s11 bench, and the gain with the LO retuned to the band's edges was not simulated.
 
@@ -68,20 +68,22 @@ IIP3 is taken with two tones 100 and 195 MHz below the channel, whose product 2 
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| IIP3, worse path (dBm) | 0.53 | -4.59 | -2.23 | 2.30 | at least -10 | model, from -40 dBm per tone |
-| slope of the product over -40 to -30 dBm (dB/dB) | 2.938 | 2.885 | 2.876 | 2.978 | 3 within 0.2 | model |
-| IIP3 of the switches alone (dBm) | 1.25 | -4.45 | -2.08 | 4.06 | | model |
-| IIP3 of the LNTA alone (dBm) | 10.15 | 7.00 | 9.93 | 11.47 | | model |
-| IIP3 of the TIA input pairs alone (dBm) | 10.02 | 12.49 | 8.31 | 7.84 | | model |
-| IIP3 of the TIA output stages alone (dBm) | 13.80 | 15.99 | 13.02 | 11.82 | | model |
+| IIP3, worse path (dBm) | -0.49 | -4.39 | -4.44 | 0.68 | at least -10 | model, from -40 dBm per tone |
+| slope of the product over -40 to -30 dBm (dB/dB) | 2.917 | 2.887 | 2.860 | 2.940 | 3 within 0.2 | model |
+| IIP3 of the switches alone (dBm) | -0.02 | -4.23 | -4.44 | 1.46 | | model |
+| IIP3 of the LNTA alone (dBm) | 9.92 | 7.05 | 9.52 | 11.21 | | model |
+| IIP3 of the TIA input pairs alone (dBm) | 10.32 | 12.42 | 8.97 | 8.36 | | model |
+| IIP3 of the TIA output stages alone (dBm) | 14.06 | 15.93 | 13.58 | 12.30 | | model |
 
-The switches set the IIP3 at every corner, because the TIA inputs present 31 to 37 ohm at 100 MHz, not the few ohms that would leave the switches' channel voltage small. On transistors at tt the IIP3 is 1.62 dBm on the worse path (`make iip3` on revision 10f0e58, `doc/iip3_record.md`), against 0.53 dBm on the model. Level by level the model's referred product lies 1.3 to 1.6 dB above the transistors', and both grow by 2.9 dB per dB over -35 to -25 dBm.
+The switches set the IIP3 at every corner, because the TIA inputs present 31 to 37 ohm at 100 MHz, not the few ohms that would leave the switches' channel voltage small. The gate bias that follows the reference current gives the switches less overdrive at tt and ss_cold than before, so the model's IIP3 there is 1.0 and 2.2 dB below the earlier circuit's, and the worst corner (ss_cold, -4.44 dBm) stays above the -4.59 dBm that ss_hot read before. The transistor two-tone record below was made on the earlier gate bias (`make iip3` on revision 10f0e58, `doc/iip3_record.md`), where it gave 1.62 dBm on the worse path against 0.53 dBm on that revision's model, the model's referred product lying 1.3 to 1.6 dB above the transistors' at each level. It has not been repeated on this circuit.
 
-| power per tone (dBm) | IM3 referred to the input, transistors (dBm) | model (dBm) |
+| power per tone (dBm) | IM3 referred to the input, transistors, revision 10f0e58 (dBm) | model, revision 10f0e58 (dBm) |
 |---|---|---|
 | -35 | -107.74 | -106.17 |
 | -30 | -93.21 | -91.67 |
 | -25 | -78.80 | -77.49 |
+
+The plots of this datasheet were made by `make plots` from the sign-off run of revision 206091d, before the gate bias change and the model's mismatch split, and were not made again.
 
 ![IM3 against tone power](im3_slope.png)
 
@@ -129,9 +131,9 @@ The runs of that record also drift by 3.7 to 14.1 uV between their two windows w
 |---|---|---|---|---|---|---|
 | TIA differential phase margin, worse TIA (deg) | 87.3 | 87.7 | 84.9 | 86.6 | at least 55 | extracted core |
 | TIA common-mode phase margin, worse TIA (deg) | 91.6 | 94.5 | 93.4 | 87.8 | at least 55 | extracted core |
-| bias settling after a 1 us ramp (us) | 0.00 | 0.17 | 0.13 | 0.00 | at most 10 | schematic |
-| peak switch gate voltage (V) | 1.474 | 1.383 | 1.457 | 1.554 | at most 1.6 | extracted core |
-| trim step at 1.2 V (mV) | 0.500 | 0.500 | 0.494 | 0.502 | 0.45 to 0.55 | schematic |
+| bias settling after a 1 us ramp (us) | 0.00 | 0.18 | 0.13 | 0.00 | at most 10 | schematic |
+| peak switch gate voltage (V) | 1.433 | 1.389 | 1.388 | 1.467 | at most 1.6 | extracted core |
+| trim step at 1.2 V (mV) | 0.500 | 0.500 | 0.495 | 0.503 | 0.45 to 0.55 | schematic |
 
 The gate bias vgb is one reference unit through an rppd resistor plus a replica switch's VGS, which holds the gate peak below 1.6 V at every crossing of process, supply, temperature and passives. At ten crossed corners outside the locked four, run once (`make crossed` on revision 3fe208c, `doc/crossed_corners.md`), every short bench's rows are met, with the gate peak at most 1.595 V (ss, bcs, 85 C, 1.32 V) and the restart bench's outputs starting at least 0.64 V from vcm.
 

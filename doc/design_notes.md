@@ -206,3 +206,5 @@ The fit and the split add about 13 s of CPU time to a seed, against about 2.5 CP
 ## Run times of this release
 
 The `.ci/run` of revision dd3b5cf in a fresh clone with an empty HOME took 35 min 10 s of wall time (2110 s) and 201 CPU minutes on 8 cores, with SIGNOFF PASS for core and SIGNOFF OPEN for tarmix. For most of it, two or three ngspice runs of `make iip2` shared the machine. It is over the 30 minutes that CI aims at. The trim bench alone builds the model 40 times (four corners for each of ten seeds), about 70 CPU minutes, and the four gain transients take about 50. The run of revision 206091d, with three such runs beside it, took 38 min 0 s and 217 CPU minutes, and gave the same figures.
+
+The `.ci/run` of revision c4daa06, with the gate bias from the reference current and the model's mismatch split, took 68 min 8 s of wall time (4088 s) and 355 CPU minutes on 8 cores in a fresh clone with an empty HOME, with SIGNOFF PASS for core and tarmix. For most of it four ngspice runs of `make iip2` and one other long transient shared the machine, so its time is not that of an idle machine. The signoff spec check of tarmix alone took 3714 s.
