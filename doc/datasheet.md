@@ -121,6 +121,14 @@ On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make
 | 2 | 15.55, 24.14 | 16.47, 22.87 | -0.92, +1.27 |
 | 4 | 3.05, 15.27 | 9.32, 18.17 | -6.27, -2.90 |
 
+At the codes that the tester's search stores on the transistors' map, `make iip2` on transistors (revision 633e1d9, `doc/iip2_record.md`) gives every seed above +50 dBm, beside the model's figure at its own searched codes:
+
+| seed | codes on the transistors' map I, Q | IIP2 on transistors, worse path (dBm) | model's codes I, Q | model's IIP2 (dBm) |
+|---|---|---|---|---|
+| 1 | 7, 18 | 75.56 | 10, 18 | 72.83 |
+| 2 | 15, 24 | 63.74 | 16, 22 | 63.56 |
+| 4 | 3, 15 | 71.70 | 9, 18 | 70.57 |
+
 The runs of that record also drift by 3.7 to 14.1 uV between their two windows without the blocker, more than the record allows, so a transistor zero may be off by up to about 2 codes. Both stand in `signoff/pending`.
 
 ![IIP2 against code](iip2_code.png)

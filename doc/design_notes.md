@@ -201,7 +201,7 @@ The fit and the split add about 13 s of CPU time to a seed, against about 2.5 CP
 
 **Trim figures after the gate bias change.** With vgb from the reference current (revision 3fe208c on) and the split in the model, the trim bench at all ten seeds gives a trimmed IIP2 of 62.1 dBm at the worst seed (seed 9), 49.7 dBm untrimmed (seed 9), and 51.6 dBm with the code held at the worst other corner (seed 4, ss_hot), so the held-code row is met at every seed. Seeds 1 to 4 ran through `signoff sim signoff/tarmix.toml trim --corner tt --samples 4` on revision 44674e6, seeds 5 and 6 through the same command with ten samples, and seeds 7 to 10 by running the bench's command directly with the header of sample 6 given each seed's `.option seed` line, which is the only line in which signoff's headers of two samples differ. Each DAC code now moves its own path's DC step by 28.5 to 32.6 uV at -20 dBm, against 20.8 to 24.2 uV at seeds 1 to 4 with the earlier gate bias and the same model (revision 78423a4), because the switches run with less overdrive at tt (vgb 0.561 V against 0.603 V).
 
-**Blocker step on transistors.** `make blocker_step` (revision 633e1d9, `doc/blocker_step_record.md`) measured the tester's own figure at seeds 1, 2 and 4. The own effect of each DAC agrees with the model's within 0.6 uV per code (27.9 to 32.0 uV on transistors) and the cross effect is under 0.6 uV per code on both, but the zeros do not agree within one code. Seed 4 path I reads 3.05 on transistors against 9.32 on the model, seed 1 path I 7.42 against 10.41, and seed 4 path Q 15.27 against 18.17, while seed 2 agrees within 1.3 codes. Every large difference puts the transistors' zero below the model's, so the transistors see a positive step of 90 to 190 uV that the model does not carry at those seeds. The switches' threshold and current factor are the model's only mismatch, so a mismatch that the conductance curves at 5 mV across do not show (the switches' junction and overlap capacitances, or the TIA input pairs' offset under the blocker's common-mode swing) is the first suspect, and none has been tried. The same runs also drift by 3.7 to 14.1 uV from the window at 250 to 350 ns to the one at 350 to 450 ns without the blocker, against the 0.5 uV that the record allows. A drift that went on at that rate until the last window would move a zero by up to about 2 codes, which does not account for the 6.3 codes of seed 4. A record with the blocker switched on later is owed. Each run took 32 to 33 CPU minutes (nine runs side by side, 62 to 64 minutes of wall time each).
+**Blocker step on transistors.** `make blocker_step` (revision 633e1d9, `doc/blocker_step_record.md`) measured the tester's own figure at seeds 1, 2 and 4. The own effect of each DAC agrees with the model's within 0.6 uV per code (27.9 to 32.0 uV on transistors) and the cross effect is under 0.6 uV per code on both, but the zeros do not agree within one code. Seed 4 path I reads 3.05 on transistors against 9.32 on the model, seed 1 path I 7.42 against 10.41, and seed 4 path Q 15.27 against 18.17, while seed 2 agrees within 1.3 codes. Every large difference puts the transistors' zero below the model's, so the transistors see a positive step of 90 to 190 uV that the model does not carry at those seeds. The switches' threshold and current factor are the model's only mismatch, so a mismatch that the conductance curves at 5 mV across do not show (the switches' junction and overlap capacitances, or the TIA input pairs' offset under the blocker's common-mode swing) is the first suspect, and none has been tried. The same runs also drift by 3.7 to 14.1 uV from the window at 250 to 350 ns to the one at 350 to 450 ns without the blocker, against the 0.5 uV that the record allows. A drift that went on at that rate until the last window would move a zero by up to about 2 codes, which does not account for the 6.3 codes of seed 4. A record with the blocker switched on later is owed. At the codes that the RTL search stores on the transistors' map, (7, 18), (15, 24) and (3, 15), `make iip2` (revision 633e1d9, `doc/iip2_record.md`) reads 75.56, 63.74 and 71.70 dBm on the worse path, so the circuit trims on its own measurement, while the model's codes for seeds 1 and 4 lie 3 and 6 codes from those. Each run took 32 to 33 CPU minutes (nine runs side by side, 62 to 64 minutes of wall time each).
 
 ## Run times of this release
 
