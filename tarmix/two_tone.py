@@ -235,14 +235,18 @@ def run_all(folders, jobs):
     """Runs each folder's deck, at most jobs at a time; each result is a Run or the error's text."""
     if not 1 <= jobs <= MOST_JOBS:
         raise TwoToneError(f"jobs must lie between 1 and {MOST_JOBS}")
+    return run_side_by_side(folders, jobs)
 
+
+def run_side_by_side(folders, workers, read=None):
+    """Runs each folder's deck, workers at a time; each result is read(folder) or the error's text."""
     def one(folder):
         try:
-            return run_ngspice(folder)
+            return run_ngspice(folder, read)
         except TwoToneError as error:
             return str(error)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(one, folder) for key, folder in folders.items()}
         return {key: future.result() for key, future in futures.items()}
 
@@ -591,27 +595,19 @@ def sample_runs(runs_text, params, read, report):
         raise TwoToneError("the sample command runs under signoff, which sets SIGNOFF_SEED, _HEADER,"
                            " _NETLIST and _DIR") from None
     mine = [run for run in parse_runs(runs_text) if run[0] == seed]
-    folders = []
+    folders = {}
     for _, code_i, code_q in mine:
         folder = os.path.join(base, f"codes_{code_i}_{code_q}")
         write_sampled(folder, params(code_i, code_q), header, netlist)
-        folders.append(folder)
-
-    def one(folder):
-        try:
-            return run_ngspice(folder, read), None
-        except TwoToneError as error:
-            return None, error
+        folders[folder] = folder
 
     failed = False
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(len(folders), 1)) as pool:
-        outcomes = list(pool.map(one, folders))
-    for result, error in outcomes:
-        if error is None:
-            report(result)
-        else:
-            print(error, file=sys.stderr)
+    for result in run_side_by_side(folders, max(len(folders), 1), read).values():
+        if isinstance(result, str):
+            print(result, file=sys.stderr)
             failed = True
+        else:
+            report(result)
     print(f"runs = {len(mine)}")
     return 1 if failed else 0
 
