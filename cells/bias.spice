@@ -115,4 +115,6 @@ xcw_tia_i ib_tia_i vss cparasitic c=30f
 xcw_tia_q ib_tia_q vss cparasitic c=30f
 xcw_iu_i iu_i vss cparasitic c=20f
 xcw_iu_q iu_q vss cparasitic c=20f
+* the gate bias reference runs from its resistor to the amplifier's input, a short wire like iu
+xcw_ref_gb ref_gb vss cparasitic c=20f
 .ends bias

@@ -28,8 +28,8 @@ PAIRS = ((MID, MID), (MID + 8, MID), (MID, MID + 8))
 
 # every product of the lo and the blocker repeats in 100 ns, so a window of whole 100 ns holds no ripple
 PERIOD_NS = 1000 / math.gcd(LO_MHZ, OFFSET_MHZ)
-STOP_NS = 850
-START_NS = 450
+STOP_NS = 1400
+START_NS = 900
 WINDOW_NS = 100
 # one period of the beat, the deck's default ramp
 RAMP_NS = 1000 / OFFSET_MHZ
