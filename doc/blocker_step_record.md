@@ -4,20 +4,20 @@ On the tester each die's trim codes are set from the DC step of each differentia
 
 ## Runs
 
-Each run is the two-tone deck of `make iip2` with tone 1 alone, -20 dBm available from 50 ohm and 190 MHz below the 2.14 GHz LO. The LO runs from time zero. The blocker is off until 450 ns and then rises linearly to full amplitude over 5.26 ns, one period of its 190 MHz beat at baseband. Each output (I and Q, differential) is averaged over four windows of 100 ns.
+Each run is the two-tone deck of `make iip2` with tone 1 alone, -20 dBm available from 50 ohm and 190 MHz below the 2.14 GHz LO. The LO runs from time zero. The blocker is off until 900 ns and then rises linearly to full amplitude over 5.26 ns, one period of its 190 MHz beat at baseband. Each output (I and Q, differential) is averaged over four windows of 100 ns.
 
 | window | time (ns) | blocker |
 |---|---|---|
-| drift | 250 to 350 | off |
-| reference | 350 to 450 | off |
-| settling | 650 to 750 | on |
-| last | 750 to 850 | on |
+| drift | 700 to 800 | off |
+| reference | 800 to 900 | off |
+| settling | 1200 to 1300 | on |
+| last | 1300 to 1400 | on |
 
 The step of a path is its last window's average less its reference window's. The settling is the last window's average less the settling window's, and the drift is the reference window's average less the drift window's, both in uV. Every product of the LO and the blocker lies on a 10 MHz grid, so each window holds whole periods of all of them (214 LO periods and 19 periods of the beat, which reaches the outputs at about 33 mV). The run log gives each window's start and end, and a window that ngspice read over other times fails the run.
 
-The times follow from the settling of the chain at tt (cells of revision 9e99678 without mismatch, codes 24 and 16, read from saved waveforms in 100 ns windows stepped by 10 ns). After the LO starts, the outputs settle with a time constant near 30 ns, and the drift window starts 250 ns later, about eight time constants. After the blocker, they settle with the TIA pole (near 40 ns), and the settling window starts 195 ns after the ramp. A run takes 850 ns of simulated time, 50 ns more than the two-tone records. A linear ramp that does not span whole periods of the beat starts the beat with a DC component that the TIA pole holds. With a 4 ns ramp the I output moved 3.5 mV over the 100 ns after the ramp and still read 3.4 uV away from a run with a ramp of one beat period in its last window.
+The times follow from the settling of the chain at tt, read from saved waveforms in 100 ns windows stepped by 10 to 50 ns (cells of revision 9e99678, seed 1 at codes 16 and 16 with mismatch, and codes 24 and 16 without it). After the LO starts, the outputs settle in two parts, one with a time constant near 30 ns and a slower one near 100 ns. Without the blocker at seed 1 and codes 16 (a 1600 ns run), the I output in the window from 350 to 450 ns was still about 4.2 uV from its value after 700 ns, and from the window from 600 to 700 ns on it stayed within 0.25 uV of that window's value up to 1600 ns. The record of revision 633e1d9 below, with the blocker at 450 ns, drifted by up to 14.1 uV between its two windows without the blocker, so the blocker now starts at 900 ns, where a drift that falls with the slower time constant has shrunk about 30 times more. After the blocker the outputs settle with the TIA pole (near 40 ns). Without mismatch (codes 24 and 16) the Q output moved by 21.7 uV between the windows that start 95 and 195 ns after the ramp and by 2.05 uV between those that start 195 and 295 ns after it, so the settling window now starts 295 ns after the ramp. A linear ramp that does not span whole periods of the beat starts the beat with a DC component that the TIA pole holds. With a 4 ns ramp the I output averaged 3.5 mV away from its settled value over the 100 ns after the ramp, and its last window still read 3.4 uV away from that of a run with a ramp of one beat period.
 
-A run passes when its settling is at most 2 uV and its drift at most 0.5 uV on both paths. One code moves a path's step by about 20 uV. A settling that decays with the TIA pole falls by a factor of about 10 from one window to the next, so 2 uV leaves about 0.2 uV in the last window. A drift that went on linearly until the last window would move the step by four times its value, 2 uV (0.1 code) at the limit. The target fails when a limit is exceeded, and the figures are still recorded.
+A run passes when its settling is at most 2 uV and its drift at most 0.5 uV on both paths. One code moves a path's step by about 30 uV. A settling that decays with the TIA pole falls by a factor of about 10 from one window to the next, so 2 uV leaves about 0.2 uV in the last window. A drift that went on linearly until the last window would move the step by five times its value, 2.5 uV (under 0.1 code) at the limit. The target fails when a limit is exceeded, and the figures are still recorded. A run takes 1400 ns of simulated time; the sections before revision d967c31 used the times given in their own first lines (the blocker at 450 ns in 850 ns runs).
 
 ## Seeds and operating point
 
@@ -86,4 +86,57 @@ Every operating-point figure agrees with the mismatch bench's within 0.00022 uV,
 | 1 | +27.854, +28.371 | -0.150, +0.332 | 7.42 | 18.06 | 7 | 18 | 10.41 | 18.20 | -2.99, -0.14 |
 | 2 | +28.036, +28.692 | -0.352, +0.591 | 15.55 | 24.14 | 15 | 24 | 16.47 | 22.87 | -0.92, +1.27 |
 | 4 | +30.719, +32.022 | -0.303, +0.168 | 3.05 | 15.27 | 3 | 15 | 9.32 | 18.17 | -6.27, -2.90 |
+
+### d967c31-extracted, seeds 1 2 4
+
+Generated by `make blocker_step` (tarmix/blocker_step.py) from the cells of revision d967c31 with the core from its extraction, typical corner with the sign-off's mismatch at each seed, a CW blocker at -20 dBm 190 MHz below the LO switched on at 900 ns by a 5.26 ns ramp, code pairs (16, 16), (24, 16), (16, 24), windows without the blocker from 700 to 800 ns and 800 to 900 ns, and with it from 1200 to 1300 ns and 1300 to 1400 ns, on 2026-12-21.
+
+| seed | code I | code Q | step at I (uV) | step at Q (uV) | settling I, Q (uV) | drift without blocker I, Q (uV) | wall | CPU |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 16 | 16 | +243.032 | -54.954 | -0.243, +0.209 | -0.003, -0.042 | 66 min 20 s | 53 min 42 s |
+| 1 | 24 | 16 | +464.643 | -51.494 | -0.256, +0.172 | +0.007, -0.052 | 66 min 30 s | 53 min 23 s |
+| 1 | 16 | 24 | +241.002 | +170.636 | -0.206, +0.073 | +0.008, -0.032 | 66 min 28 s | 53 min 28 s |
+| 2 | 16 | 16 | +11.671 | -222.764 | +0.081, -0.258 | +0.025, -0.238 | 66 min 09 s | 52 min 24 s |
+| 2 | 24 | 16 | +234.576 | -217.243 | +0.015, -0.284 | +0.038, -0.254 | 66 min 12 s | 52 min 56 s |
+| 2 | 16 | 24 | +7.577 | +5.777 | +0.086, -0.296 | +0.251, -0.265 | 66 min 55 s | 52 min 34 s |
+| 4 | 16 | 16 | +383.679 | +40.457 | -0.457, -0.503 | +0.162, -0.139 | 66 min 53 s | 53 min 23 s |
+| 4 | 24 | 16 | +628.723 | +43.023 | -0.311, -0.436 | +0.176, -0.153 | 67 min 43 s | 54 min 09 s |
+| 4 | 16 | 24 | +380.080 | +294.479 | +0.833, -0.031 | +0.173, -0.132 | 66 min 12 s | 53 min 11 s |
+
+The largest settling is 0.833 uV (seed 4 at codes 16, 24, path I), inside 2 uV. The largest drift without the blocker is 0.265 uV (seed 2 at codes 16, 24, path Q), inside 0.5 uV.
+
+| seed | code I | code Q | figure | this run (mV) | mismatch bench (mV) | difference (uV) |
+|---|---|---|---|---|---|---|
+| 1 | 16 | 16 | dac_i_mv | -0.01597 | -0.01597 | +2.1e-06 |
+| 1 | 16 | 16 | dac_q_mv | -0.03515 | -0.03515 | +1.1e-05 |
+| 1 | 16 | 16 | tia_i_offset_mv | -0.63681 | -0.63681 | -7.6e-06 |
+| 1 | 16 | 16 | tia_q_offset_mv | +0.44135 | +0.44135 | +8.3e-07 |
+| 1 | 24 | 16 | dac_i_mv | +3.99846 | +3.99846 | -2.7e-05 |
+| 1 | 24 | 16 | dac_q_mv | -0.03515 | -0.03515 | +1.5e-06 |
+| 1 | 16 | 24 | dac_i_mv | -0.01597 | -0.01597 | +2.7e-06 |
+| 1 | 16 | 24 | dac_q_mv | +3.95322 | +3.95322 | +0.0002 |
+| 2 | 16 | 16 | dac_i_mv | +0.00428 | +0.00428 | -4.6e-06 |
+| 2 | 16 | 16 | dac_q_mv | -0.05502 | -0.05502 | -3.4e-06 |
+| 2 | 16 | 16 | tia_i_offset_mv | +1.01325 | +1.01325 | +1.5e-06 |
+| 2 | 16 | 16 | tia_q_offset_mv | -0.81717 | -0.81717 | -7.2e-06 |
+| 2 | 24 | 16 | dac_i_mv | +4.01147 | +4.01147 | -2.9e-05 |
+| 2 | 24 | 16 | dac_q_mv | -0.05502 | -0.05502 | +3.7e-06 |
+| 2 | 16 | 24 | dac_i_mv | +0.00428 | +0.00428 | -5.8e-06 |
+| 2 | 16 | 24 | dac_q_mv | +3.94026 | +3.94026 | +6.2e-05 |
+| 4 | 16 | 16 | dac_i_mv | -0.07272 | -0.07272 | +9.4e-06 |
+| 4 | 16 | 16 | dac_q_mv | -0.03033 | -0.03033 | +3.7e-06 |
+| 4 | 16 | 16 | tia_i_offset_mv | +0.78839 | +0.78839 | +1.2e-07 |
+| 4 | 16 | 16 | tia_q_offset_mv | +0.28324 | +0.28324 | -8e-08 |
+| 4 | 24 | 16 | dac_i_mv | +3.95290 | +3.95290 | -7.6e-05 |
+| 4 | 24 | 16 | dac_q_mv | -0.03033 | -0.03033 | +4.4e-07 |
+| 4 | 16 | 24 | dac_i_mv | -0.07272 | -0.07272 | +7e-06 |
+| 4 | 16 | 24 | dac_q_mv | +3.97134 | +3.97134 | +0.00032 |
+
+Every operating-point figure agrees with the mismatch bench's within 0.00032 uV, inside 1 uV, so each seed drew the sign-off's mismatch.
+
+| seed | own effect I, Q (uV/code) | cross effect on I, on Q (uV/code) | zero I | zero Q | searched code I | searched code Q | model zero I | model zero Q | transistors less model I, Q (codes) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | +27.701, +28.199 | -0.254, +0.433 | 7.25 | 18.08 | 7 | 18 | 10.41 | 18.20 | -3.16, -0.12 |
+| 2 | +27.863, +28.568 | -0.512, +0.690 | 15.72 | 23.80 | 15 | 23 | 16.47 | 22.87 | -0.75, +0.93 |
+| 4 | +30.631, +31.753 | -0.450, +0.321 | 3.46 | 14.85 | 3 | 14 | 9.32 | 18.17 | -5.86, -3.32 |
 
