@@ -163,7 +163,7 @@ G1, G2, G4, G5 and G6 are serious.
      - At two held-out draws the model's searched codes read 44.9 and 50.0 dBm on transistors, no better than untrimmed, while the transistors' own zeros lie inside the range and reach 63.7 and 64.8 dBm. The model took each switch's current-factor mismatch as a threshold offset.
      - serious
      - Each switch's conductance is fitted as (1 + b) g_1(vg - t) against switch i1, and the pair scales its current and shifts its gate in the conductance harmonics and in the residual current alike (``tarmix/model.py``). The trim bench prints the in-phase and quadrature parts of each path's 5 MHz IM2 at the searched codes.
-     - ``make blocker_step`` records the tester's own measurement on transistors (the DC step of each output for a -20 dBm blocker 190 MHz below, at three code pairs) at seeds 1, 2 and 4 with the model's zeros beside it (``doc/blocker_step_record.md``, revision d967c31 with the blocker at 900 ns, inside its drift and settling checks), and ``make iip2`` the IIP2 at the codes that a search on that map stores (``doc/iip2_record.md``). The model's zeros still lie up to 5.86 codes from the transistors', against the one code asked; five attempts at the cause are in ``doc/design_notes.md`` and the item stands in ``signoff/pending`` as ``model-trim-zeros``.
+     - ``make blocker_step`` records the tester's own measurement on transistors (the DC step of each output for a -20 dBm blocker 190 MHz below, at three code pairs) at seeds 1, 2 and 4 with the model's zeros beside it (``doc/blocker_step_record.md``, revision d967c31 with the blocker at 900 ns, inside its drift and settling checks), and ``make iip2`` the IIP2 at the codes that a search on that map stores (``doc/iip2_record.md``). The model's zeros still lie up to 5.86 codes from the transistors', against the one code asked; six attempts at the cause are in ``doc/design_notes.md`` and the item stands in ``signoff/pending`` as ``model-trim-zeros``.
    * - G2
      - The held-code row trims a typical die and holds its code on a slow or fast die, and never drifts a typical die over temperature and supply.
      - serious

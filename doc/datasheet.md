@@ -113,23 +113,23 @@ IIP2 is taken with two tones 190 and 195 MHz below the channel at -30 dBm each. 
 
 The trimmed IIP2 is limited by the quadrature part of the 5 MHz product, which no code cancels. The trim bench splits each path's product at the searched code into the part along the code's own effect and the part across it, and the last column gives the IIP2 that the part across it alone would leave. It sets the trimmed figure within 1 dB for eight of the ten seeds. At seeds 3 and 5 the in-phase part that the search leaves, because it ends on the code below the zero, sets it (2.6 to 3.2 uV at the output). The code is held at every corner with the corner's own block runs, so this row adds a process change, which a trimmed die never has, to its drift over temperature and supply.
 
-On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make blocker_step` on revision 633e1d9, `doc/blocker_step_record.md`): the DC step of each output when a -20 dBm blocker 190 MHz below the channel is switched on, at three code pairs. Each DAC code moves its own path's step by 27.9 to 32.0 uV, against 28.5 to 32.6 uV on the model, and the other path's by under 0.6 uV. The zeros differ, as the table shows, and the model's searched codes are therefore not yet confirmed on transistors.
+On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make blocker_step` on revision d967c31, `doc/blocker_step_record.md`): the DC step of each output when a -20 dBm blocker 190 MHz below the channel is switched on at 900 ns, at three code pairs, read after the start-up and the blocker's settling (drift at most 0.265 uV, settling at most 0.833 uV). Each DAC code moves its own path's step by 27.7 to 31.8 uV, against 28.5 to 32.6 uV on the model, and the other path's by under 0.7 uV. The zeros differ, as the table shows, and the model's searched codes are therefore not confirmed on transistors. The cause is not found after six recorded attempts (`doc/design_notes.md`), and the item stands in `signoff/pending`.
 
 | seed | zeros on transistors I, Q | zeros on the model I, Q | transistors less model (codes) |
 |---|---|---|---|
-| 1 | 7.42, 18.06 | 10.41, 18.20 | -2.99, -0.14 |
-| 2 | 15.55, 24.14 | 16.47, 22.87 | -0.92, +1.27 |
-| 4 | 3.05, 15.27 | 9.32, 18.17 | -6.27, -2.90 |
+| 1 | 7.25, 18.08 | 10.41, 18.20 | -3.16, -0.12 |
+| 2 | 15.72, 23.80 | 16.47, 22.87 | -0.75, +0.93 |
+| 4 | 3.46, 14.85 | 9.32, 18.17 | -5.86, -3.32 |
 
-At the codes that the tester's search stores on the transistors' map, `make iip2` on transistors (revision 633e1d9, `doc/iip2_record.md`) gives every seed above +50 dBm, beside the model's figure at its own searched codes:
+The model's zeros are those of the trim bench in the fresh-clone CI of revision c4daa06. At the codes that the tester's search stores on the transistors' map, `make iip2` on transistors gives every seed above +50 dBm, beside the model's figure at its own searched codes:
 
-| seed | codes on the transistors' map I, Q | IIP2 on transistors, worse path (dBm) | model's codes I, Q | model's IIP2 (dBm) |
-|---|---|---|---|---|
-| 1 | 7, 18 | 75.56 | 10, 18 | 72.83 |
-| 2 | 15, 24 | 63.74 | 16, 22 | 63.56 |
-| 4 | 3, 15 | 71.70 | 9, 18 | 70.57 |
+| seed | codes on the transistors' map I, Q | IIP2 on transistors, worse path (dBm) | run | model's codes I, Q | model's IIP2 (dBm) |
+|---|---|---|---|---|---|
+| 1 | 7, 18 | 75.56 | `make iip2`, revision 633e1d9 | 10, 18 | 72.83 |
+| 2 | 15, 23 | 63.73 | `make iip2`, revision d967c31 | 16, 22 | 63.56 |
+| 4 | 3, 14 | 71.43 | `make iip2`, revision d967c31 | 9, 18 | 70.57 |
 
-The runs of that record also drift by 3.7 to 14.1 uV between their two windows without the blocker, more than the record allows, so a transistor zero may be off by up to about 2 codes. Both stand in `signoff/pending`.
+The codes of seed 1 are the same on both records of the blocker step; those of seeds 2 and 4 moved by one code on path Q with the settled record. At these codes the 5 MHz product is 1.7 to 6.8 uV at the outputs. The start-up that an 800 ns run leaves in its last window was at most 2.4 uV in the 1600 ns runs of the IIP2 record (both codes at 16), which would lower a figure by up to about 7.5 dB, so each stays above +50 dBm. The model's figures are those of the trim bench in the fresh-clone CI of revision c4daa06.
 
 ![IIP2 against code](iip2_code.png)
 

@@ -205,15 +205,16 @@ The fit and the split add about 13 s of CPU time to a seed, against about 2.5 CP
 
 **The blocker step with settled windows.** The record was made again on revision d967c31 (`make blocker_step`, `doc/blocker_step_record.md`) with the blocker switched on at 900 ns in runs of 1400 ns, so its windows without the blocker lie at 700 to 900 ns and its last two at 1200 to 1400 ns. Every run now meets the record's own checks: the largest drift without the blocker is 0.265 uV (0.5 uV allowed) and the largest settling 0.833 uV (2 uV allowed). The zeros moved by at most 0.45 codes from the earlier record: (7.25, 18.08), (15.72, 23.80) and (3.46, 14.85) at seeds 1, 2 and 4. The codes that the search stores on this map are (7, 18), (15, 23) and (3, 14). Each run took 52 to 54 CPU minutes (nine runs side by side with up to five other simulations, 66 to 68 minutes of wall time each).
 
-**The model's zeros against the blocker step.** The model's zeros at those seeds, (10.41, 18.20), (16.47, 22.87) and (9.32, 18.17) (trim bench of the fresh-clone CI of revision c4daa06), still lie up to 5.86 codes from the transistors' (seed 4, path I), against the one code asked. Each DAC's own effect agrees within 4.1% (27.7 to 31.8 uV per code on transistors, 28.5 to 32.6 on the model), so the gap is a step that one side carries at every code: at codes (16, 16) the transistors read more than the model by +84 and +9 uV (seed 1, I and Q), +26 and -18 uV (seed 2) and +172 and +110 uV (seed 4). Five attempts at the cause were made on the kept block runs of that CI (tt, the sign-off's mismatch of each seed) and on transistor runs of the two-tone deck with the extracted core; none found it, and the model is unchanged.
+**The model's zeros against the blocker step.** The model's zeros at those seeds, (10.41, 18.20), (16.47, 22.87) and (9.32, 18.17) (trim bench of the fresh-clone CI of revision c4daa06), still lie up to 5.86 codes from the transistors' (seed 4, path I), against the one code asked. Each DAC's own effect agrees within 4.1% (27.7 to 31.8 uV per code on transistors, 28.5 to 32.6 on the model), so the gap is a step that one side carries at every code: at codes (16, 16) the transistors read more than the model by +84 and +9 uV (seed 1, I and Q), +26 and -18 uV (seed 2) and +172 and +110 uV (seed 4). Six attempts at the cause were made on the kept block runs of that CI (tt, the sign-off's mismatch of each seed) and on transistor runs of the two-tone deck with the extracted core; none found it, and the model is unchanged.
 
 1. *Each switch from its own sweep.* The model draws every switch as switch i1 scaled by its current factor and shifted by its threshold, fitted at 5 mV across. A copy of the switch deck swept all eight switches over gate and drain (the sweep that i1 has), and a copy of the model used each switch's own table in place of the scaled i1. The zeros moved to (11.49, 18.07), (15.61, 22.83) and (11.45, 18.19): seed 2 by under one code towards the transistors, seeds 1 and 4 by 1.1 and 2.1 codes away from them. The split of the mismatch into two numbers is therefore not what the model misses.
 2. *The record's own drift.* The settled record above moved the transistors' zeros by at most 0.45 codes, so the drift of the first record does not explain the gap.
 3. *Without mismatch.* One blocker-step run at tt without mismatch on the cells of revision d967c31 (codes 16, 16, blocker at 450 ns in an 850 ns run) reads +38.4 and +21.1 uV on transistors, against +25.9 and +16.2 uV on the model built without mismatch in the same CI. The two agree within 0.4 codes, so the gap comes with the mismatch and not from the drawn core or the deck.
 4. *The TIA offsets as a running DC state.* The model has no state of the LO running without a signal, while on transistors the outputs with the LO running sit 1.3 to 5.1 mV from zero, 3 to 6 times the static offsets. A copy of the model placed each TIA's static offset as a DC current between its two first-stage outputs, so that the LO-running DC state enters the harmonic balance. It gave the LO-running outputs within about 25% on path I, and moved seed 4 to (3.81, 16.06), within 1.2 codes, but moved seed 1 to (15.33, 14.99) and seed 2 to (8.56, 28.87), 8.1 and 7.2 codes from the transistors. In that copy the step follows the static offset by 0.22 uV per uV, and the transistors show no such dependence at these seeds, so this is not the mechanism either, at least not in that form.
 5. *One group's mismatch off.* With mm_ok=0 on the eight switches, and separately on the TIA input pairs, at the header of seed 4, the transistors (850 ns runs as in 3) and the model built from the same netlist read: switches without mismatch +174.5 and +40.5 uV on transistors against +108.0 and -3.9 uV on the model; input pairs without mismatch +498.1 and -168.5 uV against +268.0 and -207.9 uV. Turning a device's mismatch off changes the kit's later draws as well, so these are two further draws rather than the seed's own with one part removed. The gap stays (66 and 44 uV, about 2 and 1.5 codes) when no switch has mismatch, so the missing part is not in the switches alone.
+6. *The TIA first stage's own nonlinearity.* The model's input-pair table holds the first-stage outputs (d1) at their operating point, and the blocker's beat swings them by tens of mV. A copy of the TIA deck swept each TIA's two d1 nodes over 0.2 V (the current of the pair drains, the sinks and the common-mode reference into them), and a copy of the model added that residual at d1. The zeros moved by under 0.03 codes.
 
-The remaining suspects are the parts of the circuit that the model takes as linear around the static operating point while the LO runs: the LO drivers and the gate bias path (rb to the DAC outputs), and the TIA's common-mode loop and output stages beyond the two residual tables. The tester trims on its own measurement, and at the codes that the search stores on the transistors' map every seed is above +50 dBm on transistors, but the trim bench's codes and figures remain the model's. The item stands in `signoff/pending` as `model-trim-zeros`.
+The remaining suspects are the parts of the circuit that the model takes as linear around the static operating point while the LO runs: the LO drivers, the gate bias path (rb to the DAC outputs) and the TIA's common-mode loop, and the switches' charge, which the model holds at the static LO's linear capacitances. The tester trims on its own measurement, and at the codes that the search stores on the transistors' map every seed is above +50 dBm on transistors, but the trim bench's codes and figures remain the model's. The item stands in `signoff/pending` as `model-trim-zeros`.
 
 ## Run times of this release
 
