@@ -27,7 +27,7 @@ Tarmix is a SAW-less current-mode receive downconverter hard macro for the 2110 
 
 The core (both mixers and the four LO drivers with their Cc, Rb and freeze pulls) is drawn, and every figure of the receiver simulates it from its layout extraction (wiring capacitance only, each transistor's fingers joined). The LNTA, the TIAs, the bias and the trim DACs are still schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic. Each figure names its bench (a deck in `benches/`) and corner. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
-All figures below come from the `.ci/run` of revision c4daa06 in a fresh clone with an empty HOME on 2026-12-20, read from its `spec/values.csv` and from the logs of its command benches, unless a row names another run.
+All figures below come from the `.ci/run` of revision 6f0cd99 in a fresh clone with an empty HOME on 2026-12-21, read from its `spec/values.csv` and from the logs of its command benches, unless a row names another run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -151,7 +151,7 @@ When both paths are searched at once, each path's early decisions are made while
 | `make crossed` | the short benches once at the crossed corners of `benches/records/crossed_corners.toml`, and the gain bench at the corners named by `CROSSED_GAIN`, into `build/crossed/`, then `make crossed_record` (about 30 minutes, three ngspice runs at a time) |
 | `make crossed_record` | rewrites `doc/crossed_corners.md` from the runs already in `build/crossed/`: signoff's own tables of each run, the values at each corner beside the rows' limits, and the rows that signoff gives as missed or not measured |
 
-ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Icarus Verilog, Python 3 with pytest, numpy, scipy and cocotb 2, and a Python named by `$PYTHON_EXE` that has the klayout module are needed. The trim search logic also needs OpenROAD, Yosys with read_slang, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`. `.ci/run` installs pytest, scipy (with numpy) and cocotb.
+ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Icarus Verilog, Python 3 with pytest, numpy, scipy and cocotb 2, and a Python named by `$PYTHON_EXE` that has the klayout module are needed. The trim search logic also needs OpenROAD, Yosys with read_slang, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`. `.ci/run` installs pytest, scipy (with numpy) and cocotb. `make plots`, which CI does not run, also needs matplotlib.
 
 ## Layout of the tree
 

@@ -43,7 +43,7 @@ The trim search logic is a separate synthesised block, clocked by the baseband A
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision c4daa06 in a fresh clone with an empty HOME on 2026-12-20 (`signoff run signoff/tarmix.toml` and `signoff/core.toml`), unless its row names a record. The source column says whether a figure comes from the model, from transistors with the drawn core extracted (the LNTA, TIAs, bias and DACs are schematics with estimated wire loads), or from schematics only. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
+Every figure below comes from the `.ci/run` of revision 6f0cd99 in a fresh clone with an empty HOME on 2026-12-21 (`signoff run signoff/tarmix.toml` and `signoff/core.toml`), unless its row names a record. The source column says whether a figure comes from the model, from transistors with the drawn core extracted (the LNTA, TIAs, bias and DACs are schematics with estimated wire loads), or from schematics only. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
 ### Conversion
 
@@ -83,7 +83,7 @@ The switches set the IIP3 at every corner, because the TIA inputs present 31 to 
 | -30 | -93.21 | -91.67 |
 | -25 | -78.80 | -77.49 |
 
-The plots of this datasheet were made by `make plots` from the sign-off run of revision 206091d, before the gate bias change and the model's mismatch split, and were not made again.
+The plots of this datasheet were made by `make plots` from the sign-off run of the fresh-clone `.ci/run` of revision 6f0cd99 (each PNG names its run in its metadata). The IIP2 plot is the model's at seed 4; on transistors the blocker step puts that seed's path I zero at code 3.46, not near the model's 9.32 (below).
 
 ![IM3 against tone power](im3_slope.png)
 
@@ -121,7 +121,7 @@ On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make
 | 2 | 15.72, 23.80 | 16.47, 22.87 | -0.75, +0.93 |
 | 4 | 3.46, 14.85 | 9.32, 18.17 | -5.86, -3.32 |
 
-The model's zeros are those of the trim bench in the fresh-clone CI of revision c4daa06. At the codes that the tester's search stores on the transistors' map, `make iip2` on transistors gives every seed above +50 dBm, beside the model's figure at its own searched codes:
+The model's zeros are those of the trim bench in the fresh-clone CI of revision 6f0cd99, the same as in that of revision c4daa06. At the codes that the tester's search stores on the transistors' map, `make iip2` on transistors gives every seed above +50 dBm, beside the model's figure at its own searched codes:
 
 | seed | codes on the transistors' map I, Q | IIP2 on transistors, worse path (dBm) | run | model's codes I, Q | model's IIP2 (dBm) |
 |---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The model's zeros are those of the trim bench in the fresh-clone CI of revision 
 | 2 | 15, 23 | 63.73 | `make iip2`, revision d967c31 | 16, 22 | 63.56 |
 | 4 | 3, 14 | 71.43 | `make iip2`, revision d967c31 | 9, 18 | 70.57 |
 
-The codes of seed 1 are the same on both records of the blocker step; those of seeds 2 and 4 moved by one code on path Q with the settled record. At these codes the 5 MHz product is 1.7 to 6.8 uV at the outputs. The start-up that an 800 ns run leaves in its last window was at most 2.4 uV in the 1600 ns runs of the IIP2 record (both codes at 16), which would lower a figure by up to about 7.5 dB, so each stays above +50 dBm. The model's figures are those of the trim bench in the fresh-clone CI of revision c4daa06.
+The codes of seed 1 are the same on both records of the blocker step; those of seeds 2 and 4 moved by one code on path Q with the settled record. At these codes the 5 MHz product is 1.7 to 6.8 uV at the outputs. The start-up that an 800 ns run leaves in its last window was at most 2.4 uV in the 1600 ns runs of the IIP2 record (both codes at 16), which would lower a figure by up to about 7.5 dB, so each stays above +50 dBm. The model's figures are those of the trim bench in the fresh-clone CI of revision 6f0cd99.
 
 ![IIP2 against code](iip2_code.png)
 

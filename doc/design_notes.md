@@ -205,7 +205,7 @@ The fit and the split add about 13 s of CPU time to a seed, against about 2.5 CP
 
 **The blocker step with settled windows.** The record was made again on revision d967c31 (`make blocker_step`, `doc/blocker_step_record.md`) with the blocker switched on at 900 ns in runs of 1400 ns, so its windows without the blocker lie at 700 to 900 ns and its last two at 1200 to 1400 ns. Every run now meets the record's own checks: the largest drift without the blocker is 0.265 uV (0.5 uV allowed) and the largest settling 0.833 uV (2 uV allowed). The zeros moved by at most 0.45 codes from the earlier record: (7.25, 18.08), (15.72, 23.80) and (3.46, 14.85) at seeds 1, 2 and 4. The codes that the search stores on this map are (7, 18), (15, 23) and (3, 14). Each run took 52 to 54 CPU minutes (nine runs side by side with up to five other simulations, 66 to 68 minutes of wall time each).
 
-**The model's zeros against the blocker step.** The model's zeros at those seeds, (10.41, 18.20), (16.47, 22.87) and (9.32, 18.17) (trim bench of the fresh-clone CI of revision c4daa06), still lie up to 5.86 codes from the transistors' (seed 4, path I), against the one code asked. Each DAC's own effect agrees within 4.1% (27.7 to 31.8 uV per code on transistors, 28.5 to 32.6 on the model), so the gap is a step that one side carries at every code: at codes (16, 16) the transistors read more than the model by +84 and +9 uV (seed 1, I and Q), +26 and -18 uV (seed 2) and +172 and +110 uV (seed 4). Six attempts at the cause were made on the kept block runs of that CI (tt, the sign-off's mismatch of each seed) and on transistor runs of the two-tone deck with the extracted core; none found it, and the model is unchanged.
+**The model's zeros against the blocker step.** The model's zeros at those seeds, (10.41, 18.20), (16.47, 22.87) and (9.32, 18.17) (trim bench of the fresh-clone CI of revision c4daa06, and the same in that of revision 6f0cd99), still lie up to 5.86 codes from the transistors' (seed 4, path I), against the one code asked. Each DAC's own effect agrees within 4.1% (27.7 to 31.8 uV per code on transistors, 28.5 to 32.6 on the model), so the gap is a step that one side carries at every code: at codes (16, 16) the transistors read more than the model by +84 and +9 uV (seed 1, I and Q), +26 and -18 uV (seed 2) and +172 and +110 uV (seed 4). Six attempts at the cause were made on the kept block runs of that CI (tt, the sign-off's mismatch of each seed) and on transistor runs of the two-tone deck with the extracted core; none found it, and the model is unchanged.
 
 1. *Each switch from its own sweep.* The model draws every switch as switch i1 scaled by its current factor and shifted by its threshold, fitted at 5 mV across. A copy of the switch deck swept all eight switches over gate and drain (the sweep that i1 has), and a copy of the model used each switch's own table in place of the scaled i1. The zeros moved to (11.49, 18.07), (15.61, 22.83) and (11.45, 18.19): seed 2 by under one code towards the transistors, seeds 1 and 4 by 1.1 and 2.1 codes away from them. The split of the mismatch into two numbers is therefore not what the model misses.
 2. *The record's own drift.* The settled record above moved the transistors' zeros by at most 0.45 codes, so the drift of the first record does not explain the gap.
@@ -221,3 +221,5 @@ The remaining suspects are the parts of the circuit that the model takes as line
 The `.ci/run` of revision dd3b5cf in a fresh clone with an empty HOME took 35 min 10 s of wall time (2110 s) and 201 CPU minutes on 8 cores, with SIGNOFF PASS for core and SIGNOFF OPEN for tarmix. For most of it, two or three ngspice runs of `make iip2` shared the machine. It is over the 30 minutes that CI aims at. The trim bench alone builds the model 40 times (four corners for each of ten seeds), about 70 CPU minutes, and the four gain transients take about 50. The run of revision 206091d, with three such runs beside it, took 38 min 0 s and 217 CPU minutes, and gave the same figures.
 
 The `.ci/run` of revision c4daa06, with the gate bias from the reference current and the model's mismatch split, took 68 min 8 s of wall time (4088 s) and 355 CPU minutes on 8 cores in a fresh clone with an empty HOME, with SIGNOFF PASS for core and tarmix. For most of it four ngspice runs of `make iip2` and one other long transient shared the machine, so its time is not that of an idle machine. The signoff spec check of tarmix alone took 3714 s.
+
+The `.ci/run` of revision 6f0cd99 (the blocker-step record with settled windows and a wire load on the gate bias reference) took 58 min 9 s of wall time (3489 s) and 362 CPU minutes (357 user, 5 system) on 8 cores in a fresh clone with an empty HOME, with nothing else running on the machine, and ended SIGNOFF PASS for core and tarmix with the figures of revision c4daa06 to the digits that the README gives. The signoff spec check of tarmix took 2971 s and its fault check 499 s.
