@@ -222,4 +222,4 @@ The `.ci/run` of revision dd3b5cf in a fresh clone with an empty HOME took 35 mi
 
 The `.ci/run` of revision c4daa06, with the gate bias from the reference current and the model's mismatch split, took 68 min 8 s of wall time (4088 s) and 355 CPU minutes on 8 cores in a fresh clone with an empty HOME, with SIGNOFF PASS for core and tarmix. For most of it four ngspice runs of `make iip2` and one other long transient shared the machine, so its time is not that of an idle machine. The signoff spec check of tarmix alone took 3714 s.
 
-The `.ci/run` of revision 6f0cd99 (the blocker-step record with settled windows and a wire load on the gate bias reference) took 58 min 9 s of wall time (3489 s) and 362 CPU minutes (357 user, 5 system) on 8 cores in a fresh clone with an empty HOME, with nothing else running on the machine, and ended SIGNOFF PASS for core and tarmix with the figures of revision c4daa06 to the digits that the README gives. The signoff spec check of tarmix took 2971 s and its fault check 499 s.
+The `.ci/run` of revision 6f0cd99 (the blocker-step record with settled windows and a wire load on the gate bias reference) took 58 min 9 s of wall time (3489 s) and 362 CPU minutes (357 user, 5 system) on 8 cores in a fresh clone with an empty HOME, with nothing else running on the machine, and ended SIGNOFF PASS for core and tarmix with the figures of revision c4daa06 to the digits that the README gives. The signoff spec check of tarmix took 2971 s and its fault check 499 s. The run of revision 21ba28c, which changes only documents, the plots and the pending list's text, took 56 min 42 s (3402 s) and 353 CPU minutes (348 user, 5 system) the same way, with the same verdicts and figures.
