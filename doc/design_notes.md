@@ -209,7 +209,7 @@ The fit and the split add about 13 s of CPU time to a seed, against about 2.5 CP
 
 1. *Each switch from its own sweep.* The model draws every switch as switch i1 scaled by its current factor and shifted by its threshold, fitted at 5 mV across. A copy of the switch deck swept all eight switches over gate and drain (the sweep that i1 has), and a copy of the model used each switch's own table in place of the scaled i1. The zeros moved to (11.49, 18.07), (15.61, 22.83) and (11.45, 18.19): seed 2 by under one code towards the transistors, seeds 1 and 4 by 1.1 and 2.1 codes away from them. The split of the mismatch into two numbers is therefore not what the model misses.
 2. *The record's own drift.* The settled record above moved the transistors' zeros by at most 0.45 codes, so the drift of the first record does not explain the gap.
-3. *Without mismatch.* One blocker-step run at tt without mismatch on the cells of revision d967c31 (codes 16, 16, blocker at 450 ns in an 850 ns run) reads +38.4 and +21.1 uV on transistors, against +25.9 and +16.2 uV on the model built without mismatch in the same CI. The two agree within 0.4 codes, so the gap comes with the mismatch and not from the drawn core or the deck.
+3. *Without mismatch.* One blocker-step run at tt without mismatch on the cells of revision d967c31 (codes 16, 16, blocker at 450 ns in an 850 ns run) reads +38.4 and +21.1 uV on transistors, against +25.9 and +16.2 uV on the model built without mismatch in the fresh-clone CI of revision c4daa06. The two agree within 0.4 codes, so the gap comes with the mismatch and not from the drawn core or the deck.
 4. *The TIA offsets as a running DC state.* The model has no state of the LO running without a signal, while on transistors the outputs with the LO running sit 1.3 to 5.1 mV from zero, 3 to 6 times the static offsets. A copy of the model placed each TIA's static offset as a DC current between its two first-stage outputs, so that the LO-running DC state enters the harmonic balance. It gave the LO-running outputs within about 25% on path I, and moved seed 4 to (3.81, 16.06), within 1.2 codes, but moved seed 1 to (15.33, 14.99) and seed 2 to (8.56, 28.87), 8.1 and 7.2 codes from the transistors. In that copy the step follows the static offset by 0.22 uV per uV, and the transistors show no such dependence at these seeds, so this is not the mechanism either, at least not in that form.
 5. *One group's mismatch off.* With mm_ok=0 on the eight switches, and separately on the TIA input pairs, at the header of seed 4, the transistors (850 ns runs as in 3) and the model built from the same netlist read: switches without mismatch +174.5 and +40.5 uV on transistors against +108.0 and -3.9 uV on the model; input pairs without mismatch +498.1 and -168.5 uV against +268.0 and -207.9 uV. Turning a device's mismatch off changes the kit's later draws as well, so these are two further draws rather than the seed's own with one part removed. The gap stays (66 and 44 uV, about 2 and 1.5 codes) when no switch has mismatch, so the missing part is not in the switches alone.
 6. *The TIA first stage's own nonlinearity.* The model's input-pair table holds the first-stage outputs (d1) at their operating point, and the blocker's beat swings them by tens of mV. A copy of the TIA deck swept each TIA's two d1 nodes over 0.2 V (the current of the pair drains, the sinks and the common-mode reference into them), and a copy of the model added that residual at d1. The zeros moved by under 0.03 codes.
