@@ -91,6 +91,11 @@ print freeze_on_vgs_min_v freeze_off_vgs_max_v
 alter vfz = 0
 
 * lo running, peaks once the coupling caps have settled
+* reltol 1e-3 read the peak gate 0.7 mV below 1e-4 at tt (1.4320 against 1.4326 V) in 55% of the CPU time
+option reltol=1e-3
+save v(xtop.xcore.gate_i1) v(xtop.xcore.gate_i2) v(xtop.xcore.gate_i3) v(xtop.xcore.gate_i4)
++ v(xtop.xcore.gate_q1) v(xtop.xcore.gate_q2) v(xtop.xcore.gate_q3) v(xtop.xcore.gate_q4)
++ v(xtop.rf_p) v(xtop.rf_n) v(xtop.bb_i_p) v(xtop.bb_i_n) v(xtop.bb_q_p) v(xtop.bb_q_n)
 tran 5p 150n 0 5p
 let gmax_i = hi2(hi2(v(xtop.xcore.gate_i1), v(xtop.xcore.gate_i2)), hi2(v(xtop.xcore.gate_i3), v(xtop.xcore.gate_i4)))
 let gmax_q = hi2(hi2(v(xtop.xcore.gate_q1), v(xtop.xcore.gate_q2)), hi2(v(xtop.xcore.gate_q3), v(xtop.xcore.gate_q4)))

@@ -31,12 +31,10 @@ def revision():
 
 def receiver(folder):
     """The model rebuilt from the block runs kept in folder."""
-    runs = model.BlockRuns(spice.Corner("kept", "", ""), folder)
     try:
-        text = open(runs.path("op.log")).read()
-    except OSError as error:
-        raise PlotInputError(f"no block runs in {folder}: {error}") from None
-    return model.Receiver(runs.read_op(text))
+        return model.Receiver(model.BlockRuns.kept(folder))
+    except model.ModelError as error:
+        raise PlotInputError(str(error)) from None
 
 
 def rows(values_csv):
@@ -135,7 +133,8 @@ def main(argv=None):
     where, _ = min(held, key=lambda item: item[1])
     seed_folder = os.path.join(args.run, "trim", where.replace(" ", "_"))
     log = open(os.path.join(seed_folder, "command.log")).read()
-    codes = spice.values(log, ["code_i", "code_q"])
+    stored = spice.values(log, ["stored_code_i", "stored_code_q"])
+    codes = {"code_i": stored["stored_code_i"], "code_q": stored["stored_code_q"]}
     rx = receiver(os.path.join(seed_folder, "tt"))
     iip2 = []
     for code in range(32):
@@ -143,7 +142,7 @@ def main(argv=None):
         iip2.append(model.intercept(-30.0, product[0], 2))
     plot, axis = plt.subplots(figsize=(5.2, 3.4))
     axis.plot(range(32), iip2, marker="o", ms=3, color="black")
-    axis.axvline(codes["code_i"], color="tab:red", lw=1, label=f"searched code {int(codes['code_i'])}")
+    axis.axvline(codes["code_i"], color="tab:red", lw=1, label=f"stored code {int(codes['code_i'])}")
     axis.axhline(50, color="grey", ls="--", lw=1, label="limit")
     axis.set_xlabel(f"trim code of path I (Q held at {int(codes['code_q'])})")
     axis.set_ylabel("IIP2 of path I (dBm)")

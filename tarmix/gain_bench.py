@@ -10,7 +10,8 @@ def main():
     corner = spice.Corner.from_environment()
     folder = os.environ["SIGNOFF_DIR"]
 
-    receiver = model.build(corner, os.path.join(folder, "model"))
+    # the gain needs only the linear network, so the DC sweeps of the LNTA and TIA are not run
+    receiver = model.build(corner, os.path.join(folder, "model"), distortion=False)
     model_gain = model.Figures(receiver).gain_db()
 
     text = spice.run("benches/gain.sp", folder, corner, name="gain")

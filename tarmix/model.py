@@ -37,6 +37,7 @@ not describe the switch.
 """
 
 import os
+import re
 
 import numpy as np
 from scipy.interpolate import CubicSpline, RectBivariateSpline
@@ -95,30 +96,81 @@ def grid_bin(frequency):
 # block runs
 
 class BlockRuns:
-    """Everything the model takes from simulation at one corner and seed."""
+    """Everything the model takes from simulation at one corner and seed.
+
+    The DAC's gate bias is read only at the codes asked for, each from its own
+    op, and codes asked for later are run then, so a build that holds one
+    code does not pay for all 32.
+    """
 
     OP_NAMES = ["vcm", "v_rf_p", "v_rf_n", "v_lna_gate", "v_lna_drain", "offset_i", "offset_q"] + [f"v_{tia}_{node}" for tia in "iq" for node in TIA_NODES]
+    HALVES = ("ip", "in", "qp", "qn")
+    # the linear network's decks, and the DC sweeps of the devices whose distortion the model adds
+    LINEAR = ("switch", "ac", "gate")
+    DEVICES = ("lnta", "tia")
 
     def __init__(self, corner, folder):
         self.corner, self.folder = corner, folder
+        self.dac = {half: {} for half in self.HALVES}
+        self.decks = ()
         os.makedirs(folder, exist_ok=True)
 
-    def run(self, code_i=16, code_q=16):
-        """Op, DC, AC and transient block runs, in this order."""
-        params = {"code_i": code_i, "code_q": code_q}
+    def run(self, codes=(16,), distortion=True):
+        """Op, the DAC at the codes, then the DC, AC and transient block runs, in this order.
+
+        Without distortion the DC sweeps of the LNTA and TIA are left out,
+        and the model then solves only its linear network.
+        """
+        params = {"code_i": 16, "code_q": 16}
         self.read_op(spice.run("benches/model/op.sp", self.folder, self.corner, params, name="op"))
+        self.add_codes(codes)
         params.update({name: self.op[name] for name in self.OP_NAMES if name.startswith("v_")})
         params.update({"v_chan": self.op["vcm"], "ac_points": TOP_BIN + 1, "ac_top": TOP_BIN * F_GRID, "flo": F_LO})
-        for deck in ("switch", "lnta", "tia", "ac", "gate"):
+        decks = ("switch", "lnta", "tia", "ac", "gate") if distortion else ("switch", "ac", "gate")
+        for deck in decks:
             spice.run(f"benches/model/{deck}.sp", self.folder, self.corner, params, name=deck)
+        self.decks = decks
+        return self
+
+    @classmethod
+    def kept(cls, folder):
+        """The block runs that an earlier build left in folder, read without simulating."""
+        runs = cls(spice.Corner("kept", "", ""), folder)
+        try:
+            runs.read_op(open(runs.path("op.log")).read())
+            for name in sorted(entry for entry in os.listdir(folder) if entry.startswith("dac_") and entry.endswith(".log")):
+                text = open(runs.path(name)).read()
+                runs.read_dac(text, sorted(set(int(code) for code in re.findall(r"^vg_ip_(\d+)\s*=", text, re.M))))
+        except OSError as error:
+            raise ModelError(f"no block runs in {folder}: {error}") from None
+        runs.decks = tuple(deck for deck in ("switch", "lnta", "tia", "ac", "gate") if os.path.exists(runs.path(f"{deck}.log")))
+        return runs
+
+    def add_codes(self, codes):
+        """The DAC's gate bias at every code asked for that has not been run yet."""
+        missing = sorted(set(int(code) for code in codes) - set(self.dac["ip"]))
+        if not missing:
+            return self
+        if any(code not in range(32) for code in missing):
+            raise ModelError(f"a trim code of {missing} lies outside 0 to 31")
+        if not self.corner.header:
+            raise ModelError(f"the kept block runs in {self.folder} hold no DAC run at codes {missing}")
+        mask = sum(1 << code for code in missing)
+        name = f"dac_{len([entry for entry in os.listdir(self.folder) if entry.startswith('dac_') and entry.endswith('.log')])}"
+        self.read_dac(spice.run("benches/model/dac.sp", self.folder, self.corner, {"code_i": 16, "code_q": 16, "code_mask": mask}, name=name), missing)
         return self
 
     def read_op(self, text):
-        """Operating point and both DACs' outputs at every code, from the op run's log."""
+        """Operating point, from the op run's log."""
         self.op = spice.values(text, self.OP_NAMES)
-        halves = ("ip", "in", "qp", "qn")
-        dac = spice.values(text, [f"vg_{half}_{code}" for half in halves for code in range(32)])
-        self.dac = {half: np.array([dac[f"vg_{half}_{code}"] for code in range(32)]) for half in halves}
+        return self
+
+    def read_dac(self, text, codes):
+        """Both DACs' outputs at the codes, from a DAC run's log."""
+        found = spice.values(text, [f"vg_{half}_{code}" for half in self.HALVES for code in codes])
+        for half in self.HALVES:
+            for code in codes:
+                self.dac[half][code] = found[f"vg_{half}_{code}"]
         return self
 
     def path(self, name):
@@ -271,7 +323,9 @@ class Receiver:
         self.vcm = runs.op["vcm"]
         self._ac()
         self._switches()
-        self._devices()
+        self.devices = set(runs.DEVICES) <= set(runs.decks)
+        if self.devices:
+            self._devices()
         self._gates()
 
     def _ac(self):
@@ -370,6 +424,8 @@ class Receiver:
     def vg_shape(self, name, code_i, code_q, phase=None):
         half = SWITCHES[name][2]
         code = code_i if half[0] == "i" else code_q
+        if code not in self.runs.dac[half]:
+            raise ModelError(f"the DAC was not run at code {code}")
         shape = self.shapes[name]
         if phase is not None:
             shape = np.interp(np.mod(phase, 1.0 / F_LO), self.period_phase, shape, period=1.0 / F_LO)
@@ -392,6 +448,8 @@ class Receiver:
 
     def prepare(self, code_i, code_q):
         """Factor the LPTV network for a pair of trim codes."""
+        if self.runs.corner.header:
+            self.runs.add_codes((code_i, code_q))
         sidebands = np.arange(-SIDEBANDS, SIDEBANDS + 1)
         bases = np.arange(-(LO_BINS // 2), LO_BINS // 2)
         self.bins = bases[:, None] + LO_BINS * sidebands[None, :]
@@ -441,6 +499,8 @@ class Receiver:
 
         Returns the outputs (out_i, out_q) as spectra on the solved bins.
         """
+        if groups and not self.devices and set(groups) & {"lnta", "tia_pairs", "tia_outputs"}:
+            raise ModelError("the model was built without the DC sweeps of the LNTA and TIA, so it has no distortion")
         nb, nk = self.bins.shape
         emf = np.zeros((nb, nk), complex)
         for m, amplitude in tones.items():
@@ -510,9 +570,9 @@ class Receiver:
         return outputs[tuple(hit[0])]
 
 
-def build(corner, folder):
-    """The model at a corner, from block runs made now in folder."""
-    return Receiver(BlockRuns(corner, folder).run())
+def build(corner, folder, codes=(16,), distortion=True):
+    """The model at a corner, from block runs made now in folder, with the DAC run at the codes."""
+    return Receiver(BlockRuns(corner, folder).run(codes, distortion))
 
 
 # figures

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tarmix import model
+from tarmix import model, spice
 
 
 def test_power_and_emf_known_answer():
@@ -200,3 +200,38 @@ def test_split_refuses_a_dead_or_garbled_sensitivity():
         model.split_phasor(1 + 1j, complex(np.nan, 1.0))
     with pytest.raises(model.ModelError):
         model.split_phasor(complex(np.inf, 0.0), 1.0)
+
+
+def op_text():
+    return "\n".join(f"{name} = {0.4 + 0.001 * index:.6f}" for index, name in enumerate(model.BlockRuns.OP_NAMES)) + "\n"
+
+
+def dac_text(codes):
+    return "".join(f"vg_{half}_{code} = {0.5 + 0.0005 * code + (0.0001 if half.endswith('n') else 0):.6f}\n"
+                   for code in codes for half in model.BlockRuns.HALVES)
+
+
+def test_kept_runs_read_every_dac_log(tmp_path):
+    (tmp_path / "op.log").write_text(op_text())
+    (tmp_path / "dac_0.log").write_text(dac_text([16, 24]))
+    (tmp_path / "dac_1.log").write_text(dac_text([3]))
+    for deck in ("switch", "ac", "gate"):
+        (tmp_path / f"{deck}.log").write_text("")
+    runs = model.BlockRuns.kept(str(tmp_path))
+    assert sorted(runs.dac["ip"]) == [3, 16, 24]
+    assert runs.dac["in"][24] == pytest.approx(0.5 + 0.012 + 0.0001)
+    assert runs.decks == ("switch", "ac", "gate")
+    # a kept build runs nothing, and a code its DAC logs lack is refused
+    runs.add_codes([16])
+    with pytest.raises(model.ModelError):
+        runs.add_codes([5])
+
+
+def test_dac_codes_outside_the_range_and_a_garbled_log_are_refused(tmp_path):
+    runs = model.BlockRuns(spice.Corner("tt", "* header", "cells.spice"), str(tmp_path))
+    with pytest.raises(model.ModelError):
+        runs.add_codes([32])
+    with pytest.raises(spice.SpiceError):
+        runs.read_dac(dac_text([16]).replace("vg_qn_16", "vg_qx_16"), [16])
+    with pytest.raises(model.ModelError):
+        model.BlockRuns.kept(str(tmp_path / "none"))

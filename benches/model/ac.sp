@@ -23,7 +23,8 @@ iinj_q_o2_n 0 xtop.xtia_q.o2_n dc 0 ac 0
 
 .csparam ac_points={ac_points}
 .csparam ac_top={ac_top}
-.options reltol=1e-5
+* its ops are reached only by gmin stepping, so the direct attempt, which fails, is skipped
+.options reltol=1e-5 noopiter
 
 .control
 set wr_singlescale

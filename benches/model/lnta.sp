@@ -6,7 +6,8 @@ model block run: lnta drain current against gate and drain voltage
 vf_gate xtop.xlnta.gate 0 {v_lna_gate}
 vf_drain xtop.xlnta.drain 0 {v_lna_drain}
 
-.options reltol=1e-5 abstol=1e-14
+* its ops are reached only by gmin stepping, so the direct attempt, which fails, is skipped
+.options reltol=1e-5 abstol=1e-14 noopiter
 
 .control
 set wr_singlescale

@@ -1,7 +1,8 @@
 model block run: operating point and dac transfer
 .include $ROOT/benches/model/chain.sp
 .include $ROOT/benches/common/lo_static.sp
-.options reltol=1e-4
+* the op is reached only by gmin stepping here, so the direct attempt, which fails, is skipped
+.options reltol=1e-4 noopiter
 
 .control
 op
@@ -22,21 +23,6 @@ foreach tia i q
   let v_{$tia}_o2_p = v(xtop.xtia_{$tia}.o2_p)
   let v_{$tia}_o2_n = v(xtop.xtia_{$tia}.o2_n)
   print v_{$tia}_in_p v_{$tia}_in_n v_{$tia}_d1_p v_{$tia}_d1_n v_{$tia}_o2_p v_{$tia}_o2_n
-end
-
-* gate bias of each dac half against the code, both dacs stepped together
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  foreach bit 0 1 2 3 4
-    let pin_v = v(vdd_bb)*(floor($code/2^$bit) - 2*floor($code/2^($bit + 1)))
-    alter vti{$bit} = pin_v
-    alter vtq{$bit} = pin_v
-  end
-  op
-  let vg_ip_{$code} = v(xtop.vg_ip)
-  let vg_in_{$code} = v(xtop.vg_in)
-  let vg_qp_{$code} = v(xtop.vg_qp)
-  let vg_qn_{$code} = v(xtop.vg_qn)
-  print vg_ip_{$code} vg_in_{$code} vg_qp_{$code} vg_qn_{$code}
 end
 .endc
 .end

@@ -18,7 +18,8 @@ vf_q2 xtop.xcore.gate_q2 0 0
 vf_q3 xtop.xcore.gate_q3 0 0
 vf_q4 xtop.xcore.gate_q4 0 0
 
-.options reltol=1e-6 abstol=1e-15
+* its ops are reached only by gmin stepping, so the direct attempt, which fails, is skipped
+.options reltol=1e-6 abstol=1e-15 noopiter
 
 .control
 set wr_singlescale

@@ -16,7 +16,8 @@ vf_q_d1_n xtop.xtia_q.d1_n 0 {v_q_d1_n}
 vf_q_o2_p xtop.xtia_q.o2_p 0 {v_q_o2_p}
 vf_q_o2_n xtop.xtia_q.o2_n 0 {v_q_o2_n}
 
-.options reltol=1e-5
+* its ops are reached only by gmin stepping, so the direct attempt, which fails, is skipped
+.options reltol=1e-5 noopiter
 
 .control
 set wr_singlescale

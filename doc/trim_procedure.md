@@ -1,6 +1,6 @@
 # IIP2 trim procedure
 
-Each receiver is trimmed once on the production tester, at typical conditions, by the trim search logic (`rtl/trim_search.sv`) running on the baseband ADC's sample clock. The tester applies a blocker that the receiver turns into second-order distortion, the logic moves each mixer's trim code until that distortion vanishes, and the tester reads the two codes and stores them in the chip's fuses. At power-up the codes are loaded from the fuses and held at every temperature and supply.
+Each receiver is trimmed once on the production tester, at 27 C and 1.2 V on its own process, by the trim search logic (`rtl/trim_search.sv`) running on the baseband ADC's sample clock. The tester applies a blocker that the receiver turns into second-order distortion, the logic moves each mixer's trim code until that distortion vanishes, and the tester reads the two codes and stores them in the chip's fuses. At power-up the codes are loaded from the fuses and held at every temperature and supply.
 
 ## Conditions
 
@@ -35,22 +35,26 @@ The envelope must be locked to the sample clock, and the sample count must be a 
 5. Pulse `start` with `paths` = 2 (path Q) and wait for `done`.
 6. Repeat steps 4 and 5 once.
 7. Read `trim_i` and `trim_q`.
-8. With the codes held, capture 65536 samples of each path and measure its residual IM2, as below.
-9. Store the codes in the fuses. At power-up the system pulses `load` with `load_i` and `load_q` from the fuses.
+8. With the codes held, capture 65536 samples of each path and measure its residual step, as below.
+9. Move each path's code one step toward its zero: one up where the path's residual step is below zero (its IM2 rises with its code), one down otherwise. Load both codes with `load`, capture again and measure each path's step at its next code. Load the stored codes back.
+10. Apply the pass rule below. Store the codes of a passing receiver in the fuses. At power-up the system pulses `load` with `load_i` and `load_q` from the fuses.
 
 Each search takes 5 x (256 + 65536 + 3) clocks, and the four searches take 1,315,900 clocks, 21.4 ms. Each DAC moves the other path's IM2 by 0.095 of its own effect on transistors at tt (`doc/trim_coupling.md`), and by 0.01 to 0.02 on the model. The first search of path I is made with path Q at mid-scale, so once Q has moved by up to 16 codes, I can be 1.5 codes from its zero. The repeated searches remove that error. The trim bench runs this same sequence on the RTL around the model for every seed.
 
 ## Residual IM2 and the pass rule
 
-The residual of a path is the mean of its samples while the blocker is on less their mean while it is off, over 64 envelope periods at the held codes, converted to volts at the output. The logic forms the same sum for its decisions, but does not report it, so the tester takes it from the captured samples. On the model at tt the step moves 20 to 25 uV per code of that path's own code with a -20 dBm blocker. The noise of the sum is about 0.05 codes rms with 100 uV rms of output noise, so the search resolves one code with margin.
+The residual step of a path is the mean of its samples while the blocker is on less their mean while it is off, over 64 envelope periods at the held codes, converted to volts at the output. The logic forms the same sum for its decisions, but does not report it, so the tester takes it from the captured samples. With a -20 dBm blocker the step moves 28 to 32 uV per code of the path's own code on transistors at tt (blocker-step record, revision d967c31), and more on a slow die: STEP_SS. The noise of the sum is about 0.05 codes rms with 100 uV rms of output noise, so the search resolves one code with margin.
 
-A receiver passes when both codes lie between 1 and 30 and each path's residual step is at most 30 uV. A code at 0 or 31 means that the zero of that path's IM2 lies outside the trim range. A step of 30 uV corresponds to an IIP2 near +70 dBm at typical (a single blocker's step is half the two-tone product at the same power, and -20 dBm blockers with a +50 dBm IIP2 would give a step near 285 uV). The margin of about 20 dB over the specification's +50 dBm covers the move of the IM2 zero when the held code meets another corner, which the trim bench shows per seed as `trim.iip2_held_dbm`.
+A receiver passes when both codes lie between 1 and 30 and, on each path, the residual steps at the stored code and at the next code toward the zero have opposite signs, or one of them is zero. The path's IM2 then vanishes between those two codes, so the stored code lies within one code of its zero whatever the step per code, and the rule holds on a slow die as on a fast one. A code at 0 or 31 means that the zero of that path's IM2 lies outside the trim range, and the receiver is rejected. The earlier rule, a residual step of at most 30 uV, failed a slow die at its best code whenever the zero lay more than about 0.9 code from it, because the step per code is larger there. The trim bench checks the rule at the stored codes of each process's search (row trim_pass_rule).
+
+The IIP2 that a passing receiver reaches is set by the residual that no code nulls, not by the step: at the codes that the search stores on the transistors' own map, the worst seed of the blocker-step record reads +63.7 dBm on transistors, and the others +71.4 and +75.6 dBm (`make iip2`, doc/iip2_record.md). The procedure therefore claims about +64 dBm at 27 C and 1.2 V, 14 dB over the specification's +50 dBm, and that 14 dB is the margin for the move of the zero over temperature and supply. The trim bench holds each process's code at the corners of that process as `trim.iip2_drift_dbm`, and `make drift` holds it at the four extremes of temperature and supply (doc/drift_record.md), both on the model.
 
 ## Figures it rests on
 
 | figure | value | source |
 |---|---|---|
-| own effect of each DAC on its path's step, -20 dBm blocker | 20 to 25 uV per code | trim bench, model at tt, run of revision 206091d |
+| own effect of each DAC on its path's step, -20 dBm blocker | 28 to 32 uV per code | blocker-step record on transistors at tt, revision d967c31 |
+| worst IIP2 at the codes stored on the transistors' map | +63.7 dBm | `make iip2`, seed 2 at (15, 23), revision d967c31 |
 | cross effect over own effect | 0.095 | `make trim_coupling`, transistors at tt |
 | DAC step at 1.2 V | 0.50 mV per code | dcop, transistors |
 | baseband pole | 3.7 MHz at tt | model bench, run of revision 206091d |
