@@ -30,8 +30,10 @@ from tarmix.tester import Settings
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "tarmix.limits.toml")
 
-# searches of path I, then Q, then each again, so that the other path's code is near its end value
-PROCEDURE = (1, 2, 1, 2)
+# searches of path I, then Q, three times over, so that the other path's code is near its end value. The
+# DACs couple the paths by up to 0.6 of their own effect at a fast die's trim condition on the model (0.33
+# slow, under 0.01 typical), and each round leaves about 0.37 of the last round's error there
+PROCEDURE = (1, 2, 1, 2, 1, 2)
 TWO_TONE_DBM = -30.0
 PRODUCT_OFFSET = 5e6
 # codes between the two phasors of a path's sensitivity to its own code

@@ -33,13 +33,13 @@ The envelope must be locked to the sample clock, and the sample count must be a 
 3. Switch the blocker on with its envelope running.
 4. Pulse `start` with `paths` = 1 (path I) and wait for `done`.
 5. Pulse `start` with `paths` = 2 (path Q) and wait for `done`.
-6. Repeat steps 4 and 5 once.
+6. Repeat steps 4 and 5 twice.
 7. Read `trim_i` and `trim_q`.
 8. With the codes held, capture 65536 samples of each path and measure its residual step, as below.
-9. Move each path's code one step toward its zero: one up where the path's residual step is below zero (its IM2 rises with its code), one down otherwise. Load both codes with `load`, capture again and measure each path's step at its next code. Load the stored codes back.
+9. Walk toward the zeros: load each path's next code toward its zero (one up where its residual step is below zero, since its IM2 rises with its code, one down otherwise), capture and measure its step there, and load the stored codes back. Where a path's two steps share a sign, its zero lies beyond the next code, so that code becomes its stored code and step 8 is repeated; the path with the larger step moves first, and at most four moves are made in all. The searches can leave a path off by more than a code where the DACs couple the paths strongly (below). In the trim bench the searches run on a linear map of the model's IM2 from three code pairs and the walk on the model itself, so there the walk also takes up the map's departure from the model.
 10. Apply the pass rule below. Store the codes of a passing receiver in the fuses. At power-up the system pulses `load` with `load_i` and `load_q` from the fuses.
 
-Each search takes 5 x (256 + 65536 + 3) clocks, and the four searches take 1,315,900 clocks, 21.4 ms. Each DAC moves the other path's IM2 by 0.095 of its own effect on transistors at tt (`doc/trim_coupling.md`), and by 0.01 to 0.02 on the model. The first search of path I is made with path Q at mid-scale, so once Q has moved by up to 16 codes, I can be 1.5 codes from its zero. The repeated searches remove that error. The trim bench runs this same sequence on the RTL around the model for every seed.
+Each search takes 5 x (256 + 65536 + 3) clocks, and the six searches take 1,973,850 clocks, 32.1 ms. Each DAC moves the other path's IM2 by 0.095 of its own effect on transistors at tt (`doc/trim_coupling.md`), and by under 0.01 on the model at tt. On the model the coupling grows with process at the trim's 27 C and 1.2 V: about 0.33 of the own effect on a slow die and 0.6 on a fast one, with opposite signs on the two paths (trim bench, conditions trim_ss and trim_ff). The first search of path I is made with path Q at mid-scale, so each search leaves its path off by the coupling times the other path's distance from its zero, and each round of one search per path leaves about 0.37 of the last round's error on a fast die. With Q's zero 10 codes from mid-scale, two rounds leave I about 2.2 codes from its zero there and three rounds about 0.8; the third round was added for that, and the walk of step 9 takes up what is left. The trim bench runs this same sequence on the RTL around the model for every seed.
 
 ## Residual IM2 and the pass rule
 
