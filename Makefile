@@ -44,7 +44,7 @@ blocker_step: layout
 
 # each process's trimmed code held at the four temperature and supply extremes for ten seeds, on the model
 DRIFT_SEEDS ?= 1 2 3 4 5 6 7 8 9 10
-DRIFT_JOBS ?= 4
+DRIFT_JOBS ?= 5
 drift: layout
 	python3 -m tarmix.drift record --tag $(RECORD_TAG) --seeds "$(DRIFT_SEEDS)" --jobs $(DRIFT_JOBS) --record doc/drift_record.md
 

@@ -35,11 +35,14 @@ def extreme_name(process, temp, vdd):
     return f"{process}_{'m' if temp < 0 else ''}{abs(temp)}c_{vdd:.2f}".replace(".", "v")
 
 
-def sample():
-    """Searches and holds of one seed, printed as figures."""
+def sample(seeds_text=""):
+    """Searches and holds of one seed, printed as figures; a seed not among those asked for runs nothing."""
     corner = spice.Corner.from_environment()
     if corner.name != "tt" or corner.seed is None:
         raise DriftError("the drift record runs one mismatch seed at the typical corner")
+    if seeds_text.strip() and corner.seed not in parse_seeds(seeds_text):
+        print(f"seed {corner.seed} is not asked for, so nothing runs")
+        return 0
     folder = os.environ["SIGNOFF_DIR"]
     conditions = [condition for condition, _ in trim_bench.trim_conditions(trim_bench.corners())]
 
@@ -88,6 +91,16 @@ def sample():
     print(f"pass_rule_misses = {misses}")
     print(f"drift_worst_dbm = {min(worst.values()):.3f}")
     return 0
+
+
+def parse_seeds(text):
+    try:
+        seeds = sorted({int(word) for word in text.replace(",", " ").split()})
+    except ValueError:
+        raise DriftError(f"seeds must be whole numbers, not {text!r}") from None
+    if not seeds or seeds[0] < 1:
+        raise DriftError("the record needs seeds of 1 or more, e.g. '1 2 3'")
+    return seeds
 
 
 def read_sample(path, processes):
@@ -144,9 +157,7 @@ def section(tag, revision, seeds, processes, results, minutes):
 
 
 def record(args):
-    seeds = sorted({int(word) for word in args.seeds.split()})
-    if not seeds or seeds[0] < 1:
-        raise DriftError("the record needs seeds of 1 or more, e.g. '1 2 3'")
+    seeds = parse_seeds(args.seeds)
     processes = [condition["process"] for condition, _ in trim_bench.trim_conditions(trim_bench.corners())]
     base = os.path.join(two_tone.RECORDS, BENCH, args.tag)
     os.makedirs(base, exist_ok=True)
@@ -154,7 +165,8 @@ def record(args):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         two_tone.signoff_sim([two_tone.CONFIG, BENCH, "--corner", "tt", "--samples", str(max(2, max(seeds))),
-                              "-j", str(args.jobs), "--out", out], os.path.join(base, "signoff.log"))
+                              "-j", str(args.jobs), "--out", out, "-D", "drift_seeds=" + ",".join(map(str, seeds))],
+                             os.path.join(base, "signoff.log"))
     except two_tone.TwoToneError as error:
         print(error, file=sys.stderr)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -173,7 +185,7 @@ def record(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("sample")
+    commands.add_parser("sample").add_argument("--seeds", default="", help="seeds to run, others run nothing")
     command = commands.add_parser("record")
     command.add_argument("--tag", required=True)
     command.add_argument("--seeds", required=True, help="seeds of the sign-off's mismatch, e.g. '1 2 3'")
@@ -182,7 +194,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "sample":
-            return sample()
+            return sample(args.seeds)
         return record(args)
     except (DriftError, trim_bench.TrimBenchError, model.ModelError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -71,6 +71,12 @@ TIA_NODES = ("in_p", "in_n", "d1_p", "d1_n", "o2_p", "o2_n")
 FIT_GATES = (1.0, 1.7)
 FIT_POINTS = 8
 FIT_LIMIT = 0.01
+# how far a shifted gate may lie beyond the reference curve, where the curve's spline extrapolates. The points of a
+# fit are chosen once: chosen at each step, a threshold within microvolts of zero swapped an end point in and out
+# of the fit at each step, and the fit never settled
+FIT_EDGE = 1e-3
+# how far a chosen point may lie beyond the reference curve once the fit has settled, a quarter of the sweep's step
+FIT_REACH = 5e-3
 
 
 class ModelError(RuntimeError):
@@ -272,7 +278,7 @@ def fit_mismatch(reference, curve, iterations=30):
     """
     gates_ref, values_ref = _fit_window(*reference, "the reference switch")
     gates, values = _fit_window(*curve, "a switch")
-    spline = CubicSpline(gates_ref, values_ref, extrapolate=False)
+    spline = CubicSpline(gates_ref, values_ref, extrapolate=True)
     slope = spline.derivative()
     scale = np.max(np.abs(values))
     if scale == 0:
@@ -285,17 +291,21 @@ def fit_mismatch(reference, curve, iterations=30):
                              " cannot be told from a current factor")
         return solution
 
-    # shifted gates outside the reference curve are left out
-    inside = (gates >= gates_ref[0]) & (gates <= gates_ref[-1])
+    # shifted gates more than FIT_EDGE outside the reference curve are left out
+    def within(shifted):
+        return (shifted >= gates_ref[0] - FIT_EDGE) & (shifted <= gates_ref[-1] + FIT_EDGE)
+
+    inside = within(gates)
     a, c = solve(np.stack([spline(gates[inside]), -slope(gates[inside])], axis=1), values[inside])
     if a <= 0:
         raise ModelError("a switch's conductance does not follow the reference switch's")
     b, t = a - 1.0, c / a
+    # the points are chosen once, at the linearised threshold, so that none goes in and out while the fit settles
+    inside = within(gates - t)
+    if inside.sum() < FIT_POINTS:
+        raise ModelError(f"a switch's threshold of {t * 1e3:.1f} mV leaves too few points in the fit window")
     for _ in range(iterations):
         shifted = gates - t
-        inside = (shifted >= gates_ref[0]) & (shifted <= gates_ref[-1])
-        if inside.sum() < FIT_POINTS:
-            raise ModelError(f"a switch's threshold of {t * 1e3:.1f} mV leaves too few points in the fit window")
         level, rise = spline(shifted[inside]), slope(shifted[inside])
         misfit = (1.0 + b) * level - values[inside]
         step_b, step_t = solve(np.stack([level, -(1.0 + b) * rise], axis=1), -misfit)
@@ -305,7 +315,9 @@ def fit_mismatch(reference, curve, iterations=30):
     else:
         raise ModelError("the switch mismatch fit did not settle")
     shifted = gates - t
-    inside = (shifted >= gates_ref[0]) & (shifted <= gates_ref[-1])
+    reach = shifted[inside]
+    if reach.min() < gates_ref[0] - FIT_REACH or reach.max() > gates_ref[-1] + FIT_REACH:
+        raise ModelError(f"a switch's threshold settled at {t * 1e3:.1f} mV, too far from where its fit began")
     residual = np.max(np.abs((1.0 + b) * spline(shifted[inside]) - values[inside])) / scale
     if residual > FIT_LIMIT:
         raise ModelError(f"a switch's conductance departs {100 * residual:.2f}% from its fit, more than"

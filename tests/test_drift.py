@@ -54,3 +54,10 @@ def test_section_lists_a_failed_seed():
     assert failed
     assert "Seeds without figures: 1 2" in text
     assert "Worst over seeds" not in text
+
+
+def test_seeds_are_parsed_and_garbled_ones_refused():
+    assert drift.parse_seeds("7 5,5") == [5, 7]
+    for text in ("", "0 1", "five"):
+        with pytest.raises(drift.DriftError):
+            drift.parse_seeds(text)

@@ -1,3 +1,4 @@
+import os
 import numpy as np
 import pytest
 
@@ -235,3 +236,15 @@ def test_dac_codes_outside_the_range_and_a_garbled_log_are_refused(tmp_path):
         runs.read_dac(dac_text([16]).replace("vg_qn_16", "vg_qx_16"), [16])
     with pytest.raises(model.ModelError):
         model.BlockRuns.kept(str(tmp_path / "none"))
+
+
+def test_fit_settles_with_a_threshold_at_zero():
+    # a run where the threshold sits within microvolts of the reference's (tests/cases/model/README.md)
+    folder = os.path.join(os.path.dirname(__file__), "cases", "model")
+    reference = spice.table(os.path.join(folder, "fit_edge_i1.txt"), ["v-sweep", "i_rf_p"])
+    curve = spice.table(os.path.join(folder, "fit_edge_q2.txt"), ["v-sweep", "i_rf_n"])
+    b, t, residual = model.fit_mismatch((reference["v-sweep"], reference["i_rf_p"] / 0.005),
+                                        (curve["v-sweep"], curve["i_rf_n"] / 0.005))
+    assert abs(t) < 2e-5
+    assert b == pytest.approx(-0.00185, abs=1e-4)
+    assert residual < 0.001

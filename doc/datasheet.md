@@ -89,7 +89,7 @@ The plots of this datasheet were made by `make plots` from the sign-off run of t
 
 ### IIP2 and trim
 
-IIP2 is taken with two tones 190 and 195 MHz below the channel at -30 dBm each. Each seed of the mismatch run is trimmed as on the tester, by the RTL search around the model at tt in the order of the trim procedure (`doc/trim_procedure.md`), and its code is then held at the other corners. The model carries each switch's mismatch as a threshold and a current factor, fitted against one switch's conductance over gates of 1.0 to 1.7 V.
+IIP2 is taken with two tones 190 and 195 MHz below the channel at -30 dBm each. Each seed of the mismatch run is trimmed as on the tester at each process of the corners, at that process's res, cap and hbt at 27 C and 1.2 V: the RTL search runs around the model in the order of the trim procedure (`doc/trim_procedure.md`, three rounds of I then Q), the tester's walk moves a path whose zero does not lie between its stored code and the next, and the pass rule is checked at the stored codes. Each process's codes are then held at the corners of that process, the drift of a trimmed die over temperature and supply. The typical die's codes are also held at the slow and fast corners, a process change that no trimmed die has. The model carries each switch's mismatch as a threshold and a current factor, fitted against one switch's conductance over gates of 1.0 to 1.7 V.
 
 | parameter | worst of 10 seeds | seed | limit | source |
 |---|---|---|---|---|

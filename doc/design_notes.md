@@ -159,6 +159,14 @@ The model (`tarmix/model.py`) solves the mixer as a periodically time-varying ne
 
 **Both paths at once.** With a cross effect of 0.25 of the own effect and zeros at 16.5 (I) and 3.5 (Q), a search of both paths at once ended with I 1.5 codes from its zero, because Q's early trial codes moved the zero that I's first decisions saw. Searches of one path at a time in the order I, Q, I, Q reached both zeros, and the trim procedure uses that order.
 
+## Trim at each process
+
+**A residual bound fails slow dies.** The pass rule of the first trim procedure allowed a residual step of at most 30 uV. The step per code is 28.5 to 29.0 uV at tt on the model and 37.2 to 39.0 uV at a slow die's trim condition (ss, wcs, 27 C, 1.2 V), 24 uV at a fast one (trim bench at seeds 1 and 2, revision c69ae4e), so a slow die whose zero lies more than about 0.8 code from its best code failed at that code. The rule now asks that each path's steps at its stored code and at the next code toward its zero have opposite signs, which brackets the zero within one code at any step size (`doc/trim_procedure.md`).
+
+**Two rounds of searches at a fast die.** Searching each process at its own trim condition (the same run) showed that the model's DACs couple the paths strongly away from tt: the cross effect over the own effect is under 0.01 at tt, 0.32 to 0.33 at the slow trim condition and 0.61 at the fast one, with opposite signs on the two paths (at seed 2 fast, own 2.41 and 2.46 mV a code per mW of blocker, cross +1.47 on Q from I and -1.48 on I from Q). Each search is made with the other path where its last search left it, so two rounds (I, Q, I, Q) left seed 2's fast die at code 17 on path I, with its zero at 16.19 on the linear map and below 16 on the model itself: the steps at 17 and 16 were +28.8 and +4.7 uV, and the die failed the pass rule. A successive approximation on the same maps, idealised in a scratch script, gives the RTL's codes within one code and an error that falls by about 0.37 a round; with Q's zero 10 codes from mid-scale two rounds would leave I about 2.2 codes off. Fix: three rounds of searches, and the tester's walk of step 9, which moves a path whose two steps share a sign to the next code (at most four moves). On the same seed the walk moved the fast die to code 16 in one move, and its IIP2 held at ff_cold rose from 57.9 to 59.2 dBm. Why the coupling grows with process on the model was not examined; on transistors it was measured only at tt (0.095).
+
+**A switch fit that never settled.** The drift record of revision 8665999 lost seeds 5 and 7: at one extreme build of each (ff at -30 C and 1.08 V, and tt at -30 C and 1.32 V) the switch mismatch fit ran out of steps. One switch's threshold lay within microvolts of the reference switch's, and the fit chose its points at each step from those whose shifted gate lay inside the reference curve, so an end point went out when the threshold was above zero and came back when it was below, and the threshold swung between +5.2 and -11.4 uV for ever. The points are now chosen once, at the linearised threshold, with 1 mV of reach beyond the curve's ends where its spline extrapolates, and the fit refuses a threshold that settles more than 5 mV beyond them. Over the 800 fits of the 6f0cd99 CI's trim builds and of seeds 1 to 4 of the record, 56 changed, by at most 7.9e-5 in the current factor and 30 uV in the threshold (under 0.06 of a 0.5 mV code). The failing sweeps are kept as a test case (`tests/cases/model/`).
+
 ## Records on transistors
 
 **Two-tone windows.** The LO starts at time zero, and the offset it brings to the TIA outputs settles with the TIA pole. Until it has, its slope leaks into a one-period phasor, so in 600 ns runs the window from 200 to 400 ns read 92, 30 and 10% away from the last one at -35, -30 and -25 dBm. The two-tone records run for 800 ns with windows at 400 to 600 and 600 to 800 ns, and a 1600 ns run showed the last window within 0.4% of the settled IM3.
