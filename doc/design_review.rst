@@ -142,7 +142,7 @@ F5 is serious and the others are minor.
      - Each DAC moved the other path's IM2 1.65 times as much as its own (6.45 against 3.91 uV per code at tt), with the same sign from I to Q and the opposite sign from Q to I, so alternating per-path searches diverge.
      - serious
      - The trim offset raised a common-mode voltage at the shared RF nodes that reached the next mixer's switches. 20 pF from the balun centre tap to ground and 0.3 pF from each RF node to ground give it a low impedance. Cause and trials are in ``doc/design_notes.md``.
-     - ``make trim_coupling``, recorded before and after the fix in ``doc/trim_coupling.md`` (cross over own 1.65 before, 0.24 after). The model carries the coupling through the shared RF node, and the trim bench's searches settle within the row ``trim_settled`` for every seed, in the order I, Q, I, Q of ``doc/trim_procedure.md``.
+     - ``make trim_coupling``, recorded before and after the fix in ``doc/trim_coupling.md`` (cross over own 1.65 before, 0.24 after). The model carries the coupling through the shared RF node, and the trim bench's searches settle within the row ``trim_settled`` for every seed, in the order of ``doc/trim_procedure.md`` (I, Q, I, Q until revision 8665999 and three rounds since, as the DACs couple more at the slow and fast trim conditions, case G6).
 
 Review of the second release
 ----------------------------
@@ -167,8 +167,8 @@ G1, G2, G4, G5 and G6 are serious.
    * - G2
      - The held-code row trims a typical die and holds its code on a slow or fast die, and never drifts a typical die over temperature and supply.
      - serious
-     - Not built yet: a row that searches each process at 27 C and 1.2 V and holds the code at the locked corners' temperature and supply.
-     - Not built yet, listed in ``signoff/pending``.
+     - The trim bench searches each seed at each process's trim condition, its res, cap and hbt at 27 C and 1.2 V (one search serves ss_hot and ss_cold), walks to the bracketing codes as the tester does, and holds each process's codes at the corners of that process as the project row ``iip2_drift``. ``iip2_held`` stays, and its text says that it holds a typical die's code on another process. ``make drift`` holds each process's codes at -30 and 85 C with 1.08 and 1.32 V.
+     - ``iip2_drift``, samples 10: 48.77 dBm at seed 4 at ss_cold, not met, and 50.4 to 58.3 dBm at the other nine seeds, in the fresh-clone CI of revision 856635d. ``make drift`` (``doc/drift_record.md``, revision 8665999, eight seeds, and revision 856635d for seeds 5 and 7 after the fit's repair): worst 48.77 dBm (seed 4, ss, at -30 C and 1.08 V), and every process's worst at every seed at -30 C and 1.08 V. The row stands in ``signoff/pending`` with its figure and cause, and three recorded attempts are owed.
    * - G3
      - At ss_cold and the cold slow crossed corners ngspice reached the restart bench's initial solution only through its transient fallback, which dropped the ``.ic`` hold, so the row was met without a recovery.
      - minor
@@ -177,8 +177,8 @@ G1, G2, G4, G5 and G6 are serious.
    * - G4
      - CI took 55 min 23 s and 230 CPU minutes on a shared 8-core machine, and would not end within 120 minutes on 2 cores.
      - serious
-     - Not built yet: time each block-run deck, run only what each bench needs, and share builds within a bench.
-     - The wall and CPU time of ``.ci/run`` in ``doc/design_notes.md``. ``ci-time`` stands in ``signoff/pending``.
+     - Each deck of one model build was timed (``doc/design_notes.md``). The ops skip the direct Newton attempt that failed at every op, the DAC runs only at the codes that a build uses, the gain bench builds only the linear network, the trim bench makes one build for each set of conditions and shares it between its searches and holds, and the dcop bench's transient runs at reltol 1e-3. The AC sweeps, the switch and TIA sweeps and the gate transient, which are most of a build, and the gain transient are not cut.
+     - The wall and CPU time of ``.ci/run`` in ``doc/design_notes.md``: 65 min 28 s of wall time and 460 CPU minutes for revision 856635d on 8 cores with nothing else on the machine, against 58 min 9 s and 362 CPU minutes before the drift row, over the 25 minutes and 150 CPU minutes asked. ``ci-time`` stands in ``signoff/pending`` with what is left.
    * - G5
      - The switch gate peaked at 1.686 V at ss, -30 C, 1.32 V, over its 1.6 V row, because vgb followed the slow NMOS threshold and the coupled swing followed vdd_lo.
      - serious
@@ -187,5 +187,5 @@ G1, G2, G4, G5 and G6 are serious.
    * - G6
      - The trim procedure passes a die whose residual step is at most 30 uV, which fails a slow die at its best code because the step per code grows about 2.2 times from tt to ss_hot.
      - serious
-     - Not built yet: a pass rule that holds for any step size, checked at each process's search.
-     - Not built yet, listed in ``signoff/pending``.
+     - A die passes when both codes lie in 1 to 30 and each path's steps at its stored code and at the next code toward its zero have opposite signs, at any step size. The tester walks a path whose two steps share a sign to the next code (at most four moves). Searching each process showed that the model's DACs couple the paths by 0.33 at a slow die's trim condition and 0.61 at a fast one, so the procedure now makes three rounds of searches. The IIP2 and margin that the procedure claims come from the worst residual on transistors, +63.7 dBm (``doc/trim_procedure.md``).
+     - The trim bench checks the rule at each process's stored codes, row ``trim_pass_rule`` (samples 10): no miss at any seed or process, with one move of the walk at each of three seeds, all at the fast trim condition, in the fresh-clone CI of revision 856635d. ``make drift`` checks it at the same searches (no search in range fails it at any of the ten seeds).

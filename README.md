@@ -27,7 +27,7 @@ Tarmix is a SAW-less current-mode receive downconverter hard macro for the 2110 
 
 The core (both mixers and the four LO drivers with their Cc, Rb and freeze pulls) is drawn, and every figure of the receiver simulates it from its layout extraction (wiring capacitance only, each transistor's fingers joined). The LNTA, the TIAs, the bias and the trim DACs are still schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic. Each figure names its bench (a deck in `benches/`) and corner. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
-All figures below come from the `.ci/run` of revision 6f0cd99 in a fresh clone with an empty HOME on 2026-12-21, read from its `spec/values.csv` and from the logs of its command benches, unless a row names another run.
+All figures below come from the `.ci/run` of revision 856635d in a fresh clone with an empty HOME on 2026-12-21, read from its `spec/values.csv` and from the logs of its command benches, unless a row names another run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ All figures below come from the `.ci/run` of revision 6f0cd99 in a fresh clone w
 | vcm buffer phase margin (deg) | at least 55 | 113.4 | 113.4 | 117.7 | 113.2 | buffer_loop |
 | vgb buffer phase margin (deg) | at least 55 | 73.5 | 72.7 | 74.4 | 74.3 | buffer_loop |
 | least TIA tail VSD (V) | at least 0.1 | 0.383 | 0.293 | 0.244 | 0.481 | dcop |
-| peak switch VGS (V) | at most 1.32 | 1.035 | 1.030 | 1.027 | 1.030 | dcop |
-| peak switch gate voltage (V) | at most 1.6 | 1.433 | 1.389 | 1.388 | 1.467 | dcop |
+| peak switch VGS (V) | at most 1.32 | 1.034 | 1.031 | 1.028 | 1.027 | dcop |
+| peak switch gate voltage (V) | at most 1.6 | 1.432 | 1.390 | 1.388 | 1.463 | dcop |
 | trim step scaled to 1.2 V (mV) | 0.45 to 0.55 | 0.500 | 0.500 | 0.495 | 0.503 | dcop |
 | TIA common mode from vcm after release from the supply (mV) | at most 20 | 3.08 | 3.98 | 4.07 | 2.92 | tia_restart |
 | nearer TIA's common mode from vcm at the start of the restart (V) | at least 0.5, project row | 0.717 | 0.671 | 0.663 | 0.749 | tia_restart |
@@ -53,14 +53,19 @@ All figures below come from the `.ci/run` of revision 6f0cd99 in a fresh clone w
 
 The model (`tarmix/model.py`) is built at each bench's own corner from block runs of the receiver (`benches/model/`), and the switches set its IIP3 at every corner (-0.02 dBm alone at tt, against 9.92 dBm for the LNTA, 10.32 dBm for the TIA input pairs and 14.06 dBm for the TIA output stages).
 
-The trim bench searches each of the 10 seeds with the RTL around the model at tt, in the order of `doc/trim_procedure.md`, and holds the codes at the other corners. The model carries each switch's mismatch as a threshold and a current factor.
+The trim bench trims each of the 10 seeds as on the tester at each process of the corners, at that process's res, cap and hbt at 27 C and 1.2 V: the RTL searches around the model in the order of `doc/trim_procedure.md` (three rounds of I then Q), the tester's walk moves a path whose zero does not lie between its stored code and the next, and the pass rule is checked at the stored codes. Each process's codes are then held at the corners of that process, the drift of a trimmed die over temperature and supply (`iip2_drift`), and the typical die's codes are also held at the slow and fast corners, a process change that no trimmed die has (`iip2_held`). One build of the model serves every search and hold at the same conditions. The model carries each switch's mismatch as a threshold and a current factor.
 
 | figure | limit | worst of 10 seeds | bench |
 |---|---|---|---|
 | IIP2 after trim at tt, model, worse path (dBm) | at least 50 (60, stretch) | 62.1 (seed 9) | trim |
 | IIP2 untrimmed, codes 16 (dBm) | printed | 49.7 (seed 9) | trim |
-| IIP2 with the code held, worst other corner (dBm) | at least 50 | 51.6 (seed 4, ss_hot) | trim |
-| searched code from the best code in range (codes) | at most 1.5 | 0.93 (seed 8) | trim |
+| IIP2 of a trimmed die over temperature and supply, each process's codes at its own corners, worst corner (dBm) | at least 50 | 48.8 (seed 4, ss_cold), not met | trim |
+| IIP2 with the typical die's codes held on another process, worst corner (dBm) | at least 50 | 51.6 (seed 4, ss_hot) | trim |
+| searches in range that fail the pass rule | at most 0 | 0 | trim |
+| searches that end at code 0 or 31, rejected dies | 0 (stretch) | 0 | trim |
+| searched code from the best code in range, worst process (codes) | at most 1.5 | 1.19 (seed 2, fast trim condition) | trim |
+
+These are the figures of the fresh-clone `.ci/run` of revision 856635d. The drift row misses at seed 4, where the model's zero of path I lies at code 11.48 at the slow trim condition and at 6.86 at ss_cold (-30 C, 1.08 V); it stands in `signoff/pending`. `make drift` holds each process's codes at all four extremes of temperature and supply (`doc/drift_record.md`); over the ten seeds (revision 8665999, and 856635d for seeds 5 and 7) the worst is 48.77 dBm, and every process's worst at every seed lies at -30 C and 1.08 V. The tester's walk moved a code at three seeds, each at the fast trim condition, and no search ends at a rail.
 
 The trim search logic fails 0 checks of its testbench, leaves 0 outputs unknown after reset, and routes through the OpenROAD flow with 0 violations, 6.107 ns of setup slack and 0.112 ns of hold slack (bench `flow`, 1457 cells). The datasheet (`doc/datasheet.md`) gives every figure per corner with its plots.
 
@@ -126,7 +131,7 @@ A start while busy abandons the running search and begins a new one. A path that
 
 The tester's defaults are kept in `tarmix/tester.py`: blocker at -20 dBm at the pin, envelope period 1024 samples, 65,536 samples and a settling of 256 samples per step, and 100 uV rms of output noise. The error of a decision is 2 x noise / (IM2 of one code x sqrt(sample_count)) codes rms, 0.03 codes with these figures and the 28 to 32 uV of IM2 a code that both the model and the transistors give at tt (`doc/blocker_step_record.md`).
 
-When both paths are searched at once, each path's early decisions are made while the other path's trial code is still far from its zero, so the cross effect moves the zero that they see. With a cross effect of 0.25 of the own effect and zeros at 16.5 (I) and 3.5 (Q), I ended 1.5 codes from its zero. Searches of one path at a time in the order I, Q, I, Q reached both zeros within one code on the same map.
+When both paths are searched at once, each path's early decisions are made while the other path's trial code is still far from its zero, so the cross effect moves the zero that they see. With a cross effect of 0.25 of the own effect and zeros at 16.5 (I) and 3.5 (Q), I ended 1.5 codes from its zero. Searches of one path at a time in the order I, Q, I, Q reached both zeros within one code on the same map. The trim procedure now makes three such rounds, because on the model the DACs couple the paths by up to 0.61 at a fast die's trim condition (`doc/trim_procedure.md`).
 
 `signoff sim signoff/tarmix.toml logic` runs the bench `logic` (`python3 -m tarmix.logic`). It runs the self-checking cocotb testbench `tests/logic/trim_bench.py` around linear IM2 maps through the tester model, once for each value of RISING, with its cases in `tests/cases/logic/`. It also runs the reset test `tests/logic/reset_tb.sv`, which resets the logic with every input unknown and counts the output bits that are X or Z afterwards. Both rows are met: logic.failures is 0 of 16 cases, and logic.unknown_outputs is 0. The planted fault `tests/faults/logic_correlation_sign.patch` inverts the sign of the envelope and fails 15 of the 16 cases, all but the one without a search (`stop`). `tarmix/search.py` gives the same search as a Python call, `run_search(im2_map, settings, workdir, paths)`, for the trim bench.
 

@@ -43,7 +43,7 @@ The trim search logic is a separate synthesised block, clocked by the baseband A
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision 6f0cd99 in a fresh clone with an empty HOME on 2026-12-21 (`signoff run signoff/tarmix.toml` and `signoff/core.toml`), unless its row names a record. The source column says whether a figure comes from the model, from transistors with the drawn core extracted (the LNTA, TIAs, bias and DACs are schematics with estimated wire loads), or from schematics only. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
+Every figure below comes from the `.ci/run` of revision 856635d in a fresh clone with an empty HOME on 2026-12-21 (`signoff run signoff/tarmix.toml` and `signoff/core.toml`), unless its row names a record. The source column says whether a figure comes from the model, from transistors with the drawn core extracted (the LNTA, TIAs, bias and DACs are schematics with estimated wire loads), or from schematics only. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
 ### Conversion
 
@@ -83,7 +83,7 @@ The switches set the IIP3 at every corner, because the TIA inputs present 31 to 
 | -30 | -93.21 | -91.67 |
 | -25 | -78.80 | -77.49 |
 
-The plots of this datasheet were made by `make plots` from the sign-off run of the fresh-clone `.ci/run` of revision 6f0cd99 (each PNG names its run in its metadata). The IIP2 plot is the model's at seed 4; on transistors the blocker step puts that seed's path I zero at code 3.46, not near the model's 9.32 (below).
+The plots of this datasheet were made by `make plots` from the sign-off run of the fresh-clone `.ci/run` of revision 856635d (each PNG names its run in its metadata). The IIP2 plot is the model's at seed 4; on transistors the blocker step puts that seed's path I zero at code 3.46, not near the model's 9.32 (below).
 
 ![IM3 against tone power](im3_slope.png)
 
@@ -95,8 +95,13 @@ IIP2 is taken with two tones 190 and 195 MHz below the channel at -30 dBm each. 
 |---|---|---|---|---|
 | IIP2 after trim at tt (dBm) | 62.1 | 9 | at least +50 (+60, stretch) | model |
 | IIP2 untrimmed, codes 16 (dBm) | 49.7 | 9 | printed | model |
-| IIP2 with the code held at the worst other corner (dBm) | 51.6 | 4 | at least +50 | model |
-| searched code from the best code in range (codes) | 0.93 | 8 | at most 1.5 | model and RTL |
+| IIP2 of a trimmed die, each process's codes at its own corners (dBm) | 48.8 | 4, ss_cold | at least +50, not met | model |
+| IIP2 with the typical die's codes held at the worst other corner (dBm) | 51.6 | 4, ss_hot | at least +50 | model |
+| searches in range that fail the pass rule | 0 | | at most 0 | model and RTL |
+| searches that end at code 0 or 31 | 0 | | 0 (stretch) | model and RTL |
+| searched code from the best code in range, worst process (codes) | 1.19 | 2, fast trim condition | at most 1.5 | model and RTL |
+
+The figures and tables of this section are those of the trim bench in the fresh-clone CI of revision 856635d. The first table gives the typical die, trimmed at tt, and its codes held at the other corners; the codes are those stored after the walk.
 
 | seed | codes I, Q | zeros I, Q | IIP2 at tt (dBm) | untrimmed (dBm) | ss_hot | ss_cold | ff_cold | held, worst (dBm) | quadrature part alone, I, Q (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -104,24 +109,41 @@ IIP2 is taken with two tones 190 and 195 MHz below the channel at -30 dBm each. 
 | 2 | 16, 22 | 16.5, 22.9 | 63.6 | 52.4 | 56.1 | 53.3 | 58.5 | 53.3 | 63.9, 65.3 |
 | 3 | 17, 14 | 17.8, 14.3 | 70.2 | 63.9 | 55.6 | 52.8 | 64.4 | 52.8 | 75.9, 74.5 |
 | 4 | 9, 18 | 9.3, 18.2 | 70.6 | 51.7 | 51.6 | 54.1 | 65.6 | 51.6 | 70.7, 73.8 |
-| 5 | 14, 17 | 14.7, 17.7 | 70.4 | 63.7 | 74.9 | 58.2 | 68.4 | 58.2 | 85.5, 83.3 |
+| 5 | 14, 17 | 14.7, 17.7 | 70.3 | 63.7 | 75.0 | 58.3 | 68.4 | 58.3 | 85.5, 83.3 |
 | 6 | 24, 18 | 24.2, 18.1 | 64.2 | 50.4 | 58.1 | 57.7 | 60.9 | 57.7 | 64.9, 64.2 |
 | 7 | 10, 9 | 10.1, 9.2 | 73.2 | 51.6 | 55.4 | 57.4 | 64.6 | 55.4 | 73.4, 75.7 |
-| 8 | 17, 7 | 17.3, 7.9 | 69.2 | 50.4 | 56.8 | 54.0 | 62.3 | 54.0 | 70.0, 73.7 |
+| 8 | 17, 7 | 17.3, 7.9 | 69.2 | 50.5 | 56.8 | 54.0 | 62.3 | 54.0 | 70.0, 73.7 |
 | 9 | 19, 5 | 19.9, 5.9 | 62.1 | 49.7 | 56.6 | 53.0 | 60.4 | 53.0 | 66.0, 62.4 |
 | 10 | 17, 13 | 17.4, 13.6 | 67.2 | 62.0 | 58.6 | 54.9 | 63.3 | 54.9 | 67.8, 76.3 |
 
 The trimmed IIP2 is limited by the quadrature part of the 5 MHz product, which no code cancels. The trim bench splits each path's product at the searched code into the part along the code's own effect and the part across it, and the last column gives the IIP2 that the part across it alone would leave. It sets the trimmed figure within 1 dB for eight of the ten seeds. At seeds 3 and 5 the in-phase part that the search leaves, because it ends on the code below the zero, sets it (2.6 to 3.2 uV at the output). The code is held at every corner with the corner's own block runs, so this row adds a process change, which a trimmed die never has, to its drift over temperature and supply.
 
+The drift of a trimmed die: each process's codes are searched at its trim condition, walked, and held at the corners of that process. The columns give the stored codes with the walk's moves, the pass rule at each process, the step per code at the slow trim condition, and the IIP2 of the worse path at each corner.
+
+| seed | tt codes (moves) | ss codes (moves) | ff codes (moves) | pass rule tt, ss, ff | own step at ss, I, Q (uV/code) | tt | ss_hot | ss_cold | ff_cold | drift, worst (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 10, 18 (0) | 12, 18 (0) | 10, 18 (0) | pass, pass, pass | 37.2, 37.6 | 72.8 | 56.5 | 52.9 | 70.7 | 52.9 |
+| 2 | 16, 22 (0) | 16, 21 (0) | 16, 24 (1) | pass, pass, pass | 37.9, 39.0 | 63.6 | 56.6 | 52.6 | 60.0 | 52.6 |
+| 3 | 17, 14 (0) | 17, 13 (0) | 17, 14 (0) | pass, pass, pass | 40.2, 40.9 | 70.2 | 60.1 | 51.9 | 64.4 | 51.9 |
+| 4 | 9, 18 (0) | 11, 19 (0) | 11, 19 (1) | pass, pass, pass | 41.4, 42.5 | 70.6 | 52.8 | 48.8 | 59.9 | 48.8 |
+| 5 | 14, 17 (0) | 14, 17 (0) | 14, 18 (0) | pass, pass, pass | 43.6, 43.6 | 70.3 | 75.0 | 58.3 | 69.1 | 58.3 |
+| 6 | 24, 18 (0) | 23, 17 (0) | 24, 18 (1) | pass, pass, pass | 41.1, 41.0 | 64.2 | 61.7 | 53.7 | 60.9 | 53.7 |
+| 7 | 10, 9 (0) | 9, 9 (0) | 10, 9 (0) | pass, pass, pass | 41.4, 43.0 | 73.2 | 60.0 | 55.9 | 64.6 | 55.9 |
+| 8 | 17, 7 (0) | 16, 8 (0) | 17, 9 (0) | pass, pass, pass | 38.7, 39.5 | 69.2 | 60.4 | 50.4 | 70.5 | 50.4 |
+| 9 | 19, 5 (0) | 20, 6 (0) | 19, 7 (0) | pass, pass, pass | 38.7, 38.4 | 62.1 | 62.3 | 52.2 | 59.1 | 52.2 |
+| 10 | 17, 13 (0) | 17, 13 (0) | 16, 14 (0) | pass, pass, pass | 37.6, 38.7 | 67.2 | 58.6 | 54.9 | 66.7 | 54.9 |
+
+The drift row misses at seed 4, ss_cold, by 1.2 dB. There the model's zero of path I lies at code 11.48 at the slow trim condition and at 6.86 at -30 C and 1.08 V, 4.6 codes away, and at 16.21 at 85 C and 1.32 V (read by a scratch script from the kept block runs of the drift record at seed 4, with the DAC run again at code 24). The DAC's step follows the supply, 0.449 mV at 1.08 V against 0.500 mV at 1.2 V, which accounts for about half a code; the rest is the IM2's own move with supply and temperature. `make drift` holds each process's codes at all four extremes (`doc/drift_record.md`): over the ten seeds (revision 8665999, and 856635d for seeds 5 and 7) every process's worst lies at -30 C and 1.08 V, and the worst of all is 48.77 dBm (seed 4, ss). The row stands in `signoff/pending`, and three recorded attempts are owed.
+
 On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make blocker_step` on revision d967c31, `doc/blocker_step_record.md`): the DC step of each output when a -20 dBm blocker 190 MHz below the channel is switched on at 900 ns, at three code pairs, read after the start-up and the blocker's settling (drift at most 0.265 uV, settling at most 0.833 uV). Each DAC code moves its own path's step by 27.7 to 31.8 uV, against 28.5 to 32.6 uV on the model, and the other path's by under 0.7 uV. The zeros differ, as the table shows, and the model's searched codes are therefore not confirmed on transistors. The cause is not found after six recorded attempts (`doc/design_notes.md`), and the item stands in `signoff/pending`.
 
 | seed | zeros on transistors I, Q | zeros on the model I, Q | transistors less model (codes) |
 |---|---|---|---|
-| 1 | 7.25, 18.08 | 10.41, 18.20 | -3.16, -0.12 |
+| 1 | 7.25, 18.08 | 10.41, 18.21 | -3.16, -0.13 |
 | 2 | 15.72, 23.80 | 16.47, 22.87 | -0.75, +0.93 |
 | 4 | 3.46, 14.85 | 9.32, 18.17 | -5.86, -3.32 |
 
-The model's zeros are those of the trim bench in the fresh-clone CI of revision 6f0cd99, the same as in that of revision c4daa06. At the codes that the tester's search stores on the transistors' map, `make iip2` on transistors gives every seed above +50 dBm, beside the model's figure at its own searched codes:
+The model's zeros are those of the trim bench in the fresh-clone CI of revision 856635d; with the repaired switch fit, seed 1's Q zero moved from 18.20 to 18.21, and the others are those of revisions c4daa06 and 6f0cd99 to two decimals. At the codes that the tester's search stores on the transistors' map, `make iip2` on transistors gives every seed above +50 dBm, beside the model's figure at its own searched codes:
 
 | seed | codes on the transistors' map I, Q | IIP2 on transistors, worse path (dBm) | run | model's codes I, Q | model's IIP2 (dBm) |
 |---|---|---|---|---|---|
@@ -129,7 +151,7 @@ The model's zeros are those of the trim bench in the fresh-clone CI of revision 
 | 2 | 15, 23 | 63.73 | `make iip2`, revision d967c31 | 16, 22 | 63.56 |
 | 4 | 3, 14 | 71.43 | `make iip2`, revision d967c31 | 9, 18 | 70.57 |
 
-The codes of seed 1 are the same on both records of the blocker step; those of seeds 2 and 4 moved by one code on path Q with the settled record. At these codes the 5 MHz product is 1.7 to 6.8 uV at the outputs. The start-up that an 800 ns run leaves in its last window was at most 2.4 uV in the 1600 ns runs of the IIP2 record (both codes at 16), which would lower a figure by up to about 7.5 dB, so each stays above +50 dBm. The model's figures are those of the trim bench in the fresh-clone CI of revision 6f0cd99.
+The codes of seed 1 are the same on both records of the blocker step; those of seeds 2 and 4 moved by one code on path Q with the settled record. At these codes the 5 MHz product is 1.7 to 6.8 uV at the outputs. The start-up that an 800 ns run leaves in its last window was at most 2.4 uV in the 1600 ns runs of the IIP2 record (both codes at 16), which would lower a figure by up to about 7.5 dB, so each stays above +50 dBm. The model's figures are those of the trim bench in the fresh-clone CI of revision 856635d.
 
 ![IIP2 against code](iip2_code.png)
 
@@ -140,7 +162,7 @@ The codes of seed 1 are the same on both records of the blocker step; those of s
 | TIA differential phase margin, worse TIA (deg) | 87.3 | 87.7 | 84.9 | 86.6 | at least 55 | extracted core |
 | TIA common-mode phase margin, worse TIA (deg) | 91.6 | 94.5 | 93.4 | 87.8 | at least 55 | extracted core |
 | bias settling after a 1 us ramp (us) | 0.00 | 0.18 | 0.13 | 0.00 | at most 10 | schematic |
-| peak switch gate voltage (V) | 1.433 | 1.389 | 1.388 | 1.467 | at most 1.6 | extracted core |
+| peak switch gate voltage (V) | 1.432 | 1.390 | 1.388 | 1.463 | at most 1.6 | extracted core |
 | trim step at 1.2 V (mV) | 0.500 | 0.500 | 0.495 | 0.503 | 0.45 to 0.55 | schematic |
 
 The gate bias vgb is one reference unit through an rppd resistor plus a replica switch's VGS, which holds the gate peak below 1.6 V at every crossing of process, supply, temperature and passives. At ten crossed corners outside the locked four, run once (`make crossed` on revision 3fe208c, `doc/crossed_corners.md`), every short bench's rows are met, with the gate peak at most 1.595 V (ss, bcs, 85 C, 1.32 V) and the restart bench's outputs starting at least 0.64 V from vcm.

@@ -232,6 +232,8 @@ The `.ci/run` of revision c4daa06, with the gate bias from the reference current
 
 The `.ci/run` of revision 6f0cd99 (the blocker-step record with settled windows and a wire load on the gate bias reference) took 58 min 9 s of wall time (3489 s) and 362 CPU minutes (357 user, 5 system) on 8 cores in a fresh clone with an empty HOME, with nothing else running on the machine, and ended SIGNOFF PASS for core and tarmix with the figures of revision c4daa06 to the digits that the README gives. The signoff spec check of tarmix took 2971 s and its fault check 499 s. The run of revision 21ba28c, which changes only documents, the plots and the pending list's text, took 56 min 42 s (3402 s) and 353 CPU minutes (348 user, 5 system) the same way, with the same verdicts and figures.
 
+The `.ci/run` of revision 856635d, the first with the drift row (six model builds and three searches a seed in the trim bench), took 65 min 28 s of wall time (3928 s) and 460 CPU minutes (453 user, 7 system) on 8 cores in a fresh clone with an empty HOME and nothing else on the machine. It ended SIGNOFF PASS for core and SIGNOFF OPEN for tarmix, whose one failing row, iip2_drift, is pending. The signoff spec check of tarmix took 3520 s and its fault check 385 s. Summed over each bench's run folders (first to last file written), the trim bench's ten seeds took 13,326 s of wall time with up to three ngspice runs each, the four gain runs 8,694 s, dcop 1,791 s, the model bench 1,001 s, flow 582 s, logic 456 s and the mismatch bench 396 s; the other benches took under 600 s together. What is left against 150 CPU minutes and 25 minutes: the trim bench's 60 model builds (about 3 CPU minutes each on an idle machine) and its 30 searches of six passes (about a minute each), the four gain transients (about 18 CPU minutes each on an idle machine, more on a full one), and in every build the AC sweeps, the switch and TIA sweeps and the gate transient, which were not cut. At 460 CPU minutes this CI would need about 230 minutes on 2 cores, against the 120 allowed.
+
 ### The decks of one model build
 
 Each deck of one model build was timed at tt, seed 1, on the block-run decks of revision ce3646f with nothing else on the machine: `model.build` run from a scratch script with the CPU time of each ngspice run taken from the operating system (user and system time of the child).
@@ -246,10 +248,10 @@ Each deck of one model build was timed at tt, seed 1, on the block-run decks of 
 | gate | a 4 ns transient of the gates with the LO running | 27.3 |
 | all | | 195.3 |
 
-The model's own work after the decks: reading the runs 1.5 s, factoring the network at one code pair 2.1 s, one DC step 3.9 s, one two-tone product 3.3 s and the IM2 map (three code pairs) 14.5 s. One RTL search of the trim procedure in Icarus takes about 40 s. A trim seed of the earlier bench (four builds, one map, one search and eight two-tone products) thus cost about 14 CPU minutes, nearly all of it in the decks.
+The model's own work after the decks: reading the runs 1.5 s, factoring the network at one code pair 2.1 s, one DC step 3.9 s, one two-tone product 3.3 s and the IM2 map (three code pairs) 14.5 s. One RTL search of the trim procedure in Icarus takes about 40 s. A trim seed of the earlier bench (four builds, one map, one search and eight two-tone products) thus cost about 15 CPU minutes, nearly all of it in the decks.
 
 Every op of these decks reaches its solution only by dynamic gmin stepping, after the direct Newton attempt has failed; an op costs about 1 s. With `noopiter` the direct attempt is skipped: the op deck's 33 ops took 21.6 s against 32.0 s side by side, and every printed value agreed within 1.4 nV. The KLU solver gave 29.7 s (no gain on a netlist this small), and `itl1 = 1000` 113 s. The DAC's 32 codes moved to their own deck (`benches/model/dac.sp`), which runs only the codes that a build uses, each from its own op as before, so a code's value does not depend on which others run: a hold runs one or two codes, a search build codes 16 and 24 and the few that its searches and walk store, and the trim bench's typical build keeps all 32 for the datasheet's plot of IIP2 against code. The gain bench builds only the linear network (op, DAC at 16, switch, ac and gate) and leaves out the DC sweeps of the LNTA and the TIA, which only the distortion needs.
 
-The model bench at tt on revision c69ae4e, with these decks, reads the same figures as in the fresh-clone CI of revision 6f0cd99 to every printed digit: IIP3 -0.492 dBm, slope 2.9165, pole 3.7411 MHz, model gain 34.9207 dB and in-band gain 30.4705 dB. The trim bench reads the typical figures of seeds 1 and 2 within 0.001 dB of that CI (IIP2 72.833 and 63.559 dBm, untrimmed 54.478 and 52.363 dBm). On a machine shared with eleven other ngspice runs one build at codes 16 took 182 CPU seconds (op 2.0, DAC 2.0, switch 36.7, lnta 7.9, tia 37.0, ac 67.5, gate 29.3), so the saving is the op deck's 29 s; contention inflates the AC deck's time there.
+The model bench at tt with the decks of revision c69ae4e (run from the working tree just before that commit) reads the same figures as in the fresh-clone CI of revision 6f0cd99 to every printed digit: IIP3 -0.492 dBm, slope 2.9165, pole 3.7411 MHz, model gain 34.9207 dB and in-band gain 30.4705 dB. The trim bench reads the typical figures of seeds 1 and 2 within 0.001 dB of that CI (IIP2 72.833 and 63.559 dBm, untrimmed 54.478 and 52.363 dBm). The fresh-clone CI of revision 856635d, which also carries the repaired switch fit, reads the model bench's IIP3, pole and gain at all four corners to the digits of the README, and the typical die's IIP2, untrimmed IIP2 and held IIP2 of every seed within the 0.05 dB to which the datasheet's table of the earlier CI rounds them (seed 1: 72.826 dBm, against 72.834 dBm in the trim log of the 6f0cd99 CI, read before that CI's folder was removed). On a machine shared with eleven other ngspice runs one build at codes 16 took 182 CPU seconds (op 2.0, DAC 2.0, switch 36.7, lnta 7.9, tia 37.0, ac 67.5, gate 29.3), so the saving is the op deck's 29 s; contention inflates the AC deck's time there.
 
 Two transient benches were also timed. The gain transient with a 10 ps and a 20 ps largest step took 1156 and 1213 CPU seconds at tt against about 1100 s with 5 ps, and read the gain 0.074 and 0.098 dB low, so it keeps 5 ps: its step is set by reltol, not by the cap. The dcop bench's 150 ns transient for the gate peak took 807 CPU seconds at reltol 1e-4 and 447 s at 1e-3 (both saving only the 14 nodes the peak reads, two runs side by side), and read the peak gate 1.4320 V against 1.4326 V; it now runs the transient at 1e-3, as the gain bench does.

@@ -46,3 +46,22 @@ Revision 8665999, 2026-12-21, seeds 1 2 3 4 5 6 7 8 9 10, `make drift`, 522 CPU 
 Worst over seeds, processes and extremes: 48.77 dBm, against the specification's +50 dBm. Searches ending at code 0 or 31 (dies the procedure rejects): 0. Searches in range that fail the pass rule: 0.
 Seeds without figures: 5 7; see the run folders under build/records/drift.
 
+Seeds 5 and 7 gave no figures: at one extreme build of each (ff at -30 C and 1.08 V at seed 5, tt at -30 C and 1.32 V at seed 7) the model's switch mismatch fit did not settle, because one switch's threshold lay within microvolts of the reference switch's and an end point of the fit went in and out at each step. The fit of revision 856635d chooses its points once (`doc/design_notes.md`), and the two seeds were run again on it in the next section. On the builds of seeds 1 to 4 above and on the trim builds of the fresh-clone CI of revision 6f0cd99, the new fit moves a switch's threshold by at most 30 uV (under 0.06 of a code); the eight seeds above were not run again.
+
+### 856635d-extracted
+
+Revision 856635d, 2026-12-21, seeds 5 7, `make drift`, 106 CPU minutes. Each process's code is searched on the RTL around the model at its trim condition (27 C, 1.2 V) and held at the four extremes, IIP2 of the worse path in dBm, tones 190 and 195 MHz below the channel at -30 dBm.
+
+| seed | process | codes | pass rule | at trim | -30 C, 1.08 V | -30 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V | worst |
+|---|---|---|---|---|---|---|---|---|---|
+| 5 | tt | (14, 17) | pass | 70.33 | 58.24 | 69.78 | 71.09 | 73.36 | 58.24 |
+| 5 | ss | (14, 17) | pass | 73.63 | 58.25 | 70.44 | 74.96 | 68.19 | 58.25 |
+| 5 | ff | (14, 18) | pass | 75.60 | 61.19 | 69.06 | 75.20 | 74.88 | 61.19 |
+| 7 | tt | (10, 9) | pass | 73.17 | 57.11 | 65.08 | 65.08 | 63.68 | 57.11 |
+| 7 | ss | (9, 9) | pass | 68.77 | 55.90 | 60.01 | 59.95 | 59.01 | 55.90 |
+| 7 | ff | (10, 9) | pass | 72.94 | 60.82 | 64.59 | 67.18 | 65.05 | 60.82 |
+
+Worst over seeds, processes and extremes: 55.90 dBm, against the specification's +50 dBm. Searches ending at code 0 or 31 (dies the procedure rejects): 0. Searches in range that fail the pass rule: 0.
+
+
+At ss_cold, ss_hot and ff_cold these figures are those of the row `iip2_drift` in the trim bench of the fresh-clone CI of revision 856635d at the same seeds (seed 5 at ss_cold 58.25 dBm, seed 7 at ss_cold 55.90 dBm), since both make the same builds and searches. Over the ten seeds of the two sections, every process's worst lies at -30 C and 1.08 V, and the worst of all is 48.77 dBm (seed 4, ss).
