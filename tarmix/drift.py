@@ -19,7 +19,6 @@ import sys
 import time
 
 from tarmix import model, spice, trim_bench, two_tone
-from tarmix.tester import Settings
 
 BENCH = "drift"
 # temperature (C) and supply (V) of each extreme
@@ -46,20 +45,17 @@ def sample(seeds_text=""):
     folder = os.environ["SIGNOFF_DIR"]
     conditions = [condition for condition, _ in trim_bench.trim_conditions(trim_bench.corners())]
 
-    def moved(name, process, vdd, temp, res, cap, hbt):
-        return corner.moved_to(name, process, vdd, temp, res, cap, hbt)
-
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(BUILD_WORKERS) as pool:
         for condition in conditions:
             where = (condition["res"], condition["cap"], condition["hbt"])
             name = condition["name"]
-            jobs[name] = pool.submit(model.build, moved(name, condition["process"], condition["vdd"],
-                                                        condition["temp"], *where),
+            jobs[name] = pool.submit(model.build, corner.moved_to(name, condition["process"], condition["vdd"],
+                                                                  condition["temp"], *where),
                                      os.path.join(folder, name), (16, 24))
             for temp, vdd in EXTREMES:
                 name = extreme_name(condition["process"], temp, vdd)
-                jobs[name] = pool.submit(model.build, moved(name, condition["process"], vdd, temp, *where),
+                jobs[name] = pool.submit(model.build, corner.moved_to(name, condition["process"], vdd, temp, *where),
                                          os.path.join(folder, name))
         builds = {name: job.result() for name, job in jobs.items()}
 
@@ -67,18 +63,14 @@ def sample(seeds_text=""):
     for condition in conditions:
         process = condition["process"]
         receiver = builds[condition["name"]]
-        settings = Settings(offset_i_v=receiver.runs.op["offset_i"], offset_q_v=receiver.runs.op["offset_q"],
-                            seed=corner.seed)
-        result = trim_bench.trim(receiver, settings, os.path.join(folder, f"search_{process}"))
-        codes, steps, moves = trim_bench.walk(receiver, result["codes"], settings.blocker_dbm)
-        rule = trim_bench.passes(steps, codes)
-        rail = any(code in (0, 31) for code in codes)
-        rails += rail
-        misses += not rule and not rail
-        print(f"{process}_walk_moves = {moves}")
+        result = trim_bench.trim_die(receiver, corner.seed, os.path.join(folder, f"search_{process}"))
+        codes = result["codes"]
+        rails += result["rail"]
+        misses += not result["passes"] and not result["rail"]
+        print(f"{process}_walk_moves = {result['moves']}")
         print(f"{process}_code_i = {codes[0]}")
         print(f"{process}_code_q = {codes[1]}")
-        print(f"{process}_pass_rule = {int(rule)}")
+        print(f"{process}_pass_rule = {int(result['passes'])}")
         print(f"{process}_iip2_trim_dbm = {trim_bench.iip2(receiver, *codes):.3f}")
         held = {}
         for temp, vdd in EXTREMES:

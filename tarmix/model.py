@@ -111,8 +111,9 @@ class BlockRuns:
 
     OP_NAMES = ["vcm", "v_rf_p", "v_rf_n", "v_lna_gate", "v_lna_drain", "offset_i", "offset_q"] + [f"v_{tia}_{node}" for tia in "iq" for node in TIA_NODES]
     HALVES = ("ip", "in", "qp", "qn")
-    # the linear network's decks, and the DC sweeps of the devices whose distortion the model adds
-    LINEAR = ("switch", "ac", "gate")
+    # the decks after the op and the DAC, in the order they run, and those of them that are DC sweeps of the
+    # devices whose distortion the model adds
+    DECKS = ("switch", "lnta", "tia", "ac", "gate")
     DEVICES = ("lnta", "tia")
 
     def __init__(self, corner, folder):
@@ -132,7 +133,7 @@ class BlockRuns:
         self.add_codes(codes)
         params.update({name: self.op[name] for name in self.OP_NAMES if name.startswith("v_")})
         params.update({"v_chan": self.op["vcm"], "ac_points": TOP_BIN + 1, "ac_top": TOP_BIN * F_GRID, "flo": F_LO})
-        decks = ("switch", "lnta", "tia", "ac", "gate") if distortion else ("switch", "ac", "gate")
+        decks = tuple(deck for deck in self.DECKS if distortion or deck not in self.DEVICES)
         for deck in decks:
             spice.run(f"benches/model/{deck}.sp", self.folder, self.corner, params, name=deck)
         self.decks = decks
@@ -149,7 +150,7 @@ class BlockRuns:
                 runs.read_dac(text, sorted(set(int(code) for code in re.findall(r"^vg_ip_(\d+)\s*=", text, re.M))))
         except OSError as error:
             raise ModelError(f"no block runs in {folder}: {error}") from None
-        runs.decks = tuple(deck for deck in ("switch", "lnta", "tia", "ac", "gate") if os.path.exists(runs.path(f"{deck}.log")))
+        runs.decks = tuple(deck for deck in cls.DECKS if os.path.exists(runs.path(f"{deck}.log")))
         return runs
 
     def add_codes(self, codes):

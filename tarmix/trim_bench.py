@@ -186,6 +186,21 @@ def trim(receiver, settings, folder):
             "error": max(abs(code - target) for code, target in zip(codes, best))}
 
 
+def trim_die(receiver, seed, folder):
+    """The trim procedure on one die: the searches, the tester's walk and the pass rule.
+
+    Returns trim()'s result with the searched codes under "searched", and the
+    stored codes, their steps, the walk's moves, the pass rule ("passes") and
+    whether a code ends at a rail ("rail").
+    """
+    settings = Settings(offset_i_v=receiver.runs.op["offset_i"], offset_q_v=receiver.runs.op["offset_q"], seed=seed)
+    result = trim(receiver, settings, folder)
+    codes, steps, moves = walk(receiver, result["codes"], settings.blocker_dbm)
+    result.update(searched=result["codes"], codes=codes, steps=steps, moves=moves, passes=passes(steps, codes),
+                  rail=any(code in (0, 31) for code in codes), blocker_dbm=settings.blocker_dbm)
+    return result
+
+
 def main():
     corner = spice.Corner.from_environment()
     if corner.name != "tt" or corner.seed is None:
@@ -212,38 +227,31 @@ def main():
         builds = {"tt": typical}
         builds.update({name: job.result() for name, job in pending.items()})
 
-    # the searches at each process's trim condition, and the pass rule at the stored codes
+    # the searches at each process's trim condition, the walk, and the pass rule at the stored codes
     trimmed, rails, misses = {}, 0, 0
     for condition, members in conditions:
         name = condition["name"]
-        receiver = builds[name]
-        settings = Settings(offset_i_v=receiver.runs.op["offset_i"], offset_q_v=receiver.runs.op["offset_q"],
-                            seed=corner.seed)
-        result = trim(receiver, settings, os.path.join(folder, "search" if name == "tt" else f"search_{name}"))
+        result = trim_die(builds[name], corner.seed, os.path.join(folder, "search" if name == "tt" else f"search_{name}"))
         trimmed[name] = result
-        codes, im2 = result["codes"], result["map"]
+        im2, power = result["map"], 10 ** (result["blocker_dbm"] / 10)
         label = "" if name == "tt" else f"{condition['process']}_"
-        print(f"{label}code_i = {codes[0]}")
-        print(f"{label}code_q = {codes[1]}")
+        print(f"{label}code_i = {result['searched'][0]}")
+        print(f"{label}code_q = {result['searched'][1]}")
         print(f"{label}zero_i_code = {im2.zero_i:.3f}")
         print(f"{label}zero_q_code = {im2.zero_q:.3f}")
         print(f"search_error_{condition['process']}_codes = {result['error']:.3f}")
-        print(f"{label}own_i_uv_per_code = {1e6 * im2.own_i * 10 ** (settings.blocker_dbm / 10):.4f}")
-        print(f"{label}own_q_uv_per_code = {1e6 * im2.own_q * 10 ** (settings.blocker_dbm / 10):.4f}")
-        codes, steps, moves = walk(receiver, codes, settings.blocker_dbm)
-        result["codes"] = codes
-        print(f"{label}walk_moves = {moves}")
-        print(f"{label}stored_code_i = {codes[0]}")
-        print(f"{label}stored_code_q = {codes[1]}")
-        for path, (step, _, next_step) in zip("iq", steps):
+        print(f"{label}own_i_uv_per_code = {1e6 * im2.own_i * power:.4f}")
+        print(f"{label}own_q_uv_per_code = {1e6 * im2.own_q * power:.4f}")
+        print(f"{label}walk_moves = {result['moves']}")
+        print(f"{label}stored_code_i = {result['codes'][0]}")
+        print(f"{label}stored_code_q = {result['codes'][1]}")
+        for path, (step, _, next_step) in zip("iq", result["steps"]):
             print(f"{label}residual_{path}_uv = {1e6 * step:.4f}")
             if next_step is not None:
                 print(f"{label}residual_{path}_next_uv = {1e6 * next_step:.4f}")
-        rail = any(code in (0, 31) for code in codes)
-        rule = passes(steps, codes)
-        rails += rail
-        misses += not rule and not rail
-        print(f"{label}pass_rule = {int(rule)}")
+        rails += result["rail"]
+        misses += not result["passes"] and not result["rail"]
+        print(f"{label}pass_rule = {int(result['passes'])}")
         if name == "tt":
             inside = [min(zero - 0.0, 31.0 - zero) for zero in (im2.zero_i, im2.zero_q)]
             print(f"zero_margin_codes = {min(inside):.3f}")
@@ -253,9 +261,17 @@ def main():
     print(f"drift_rail_codes = {rails}")
     print(f"pass_rule_misses = {misses}")
 
+    # IIP2 once per build and pair of codes, which the held and drift figures share where codes agree
+    found = {}
+
+    def iip2_at(name, codes):
+        if (name, codes) not in found:
+            found[name, codes] = iip2(builds[name], *codes)
+        return found[name, codes]
+
     # figures at typical, trimmed and at mid-scale
     code_i, code_q = trimmed["tt"]["codes"]
-    held = {"tt": iip2(typical, code_i, code_q)}
+    held = {"tt": iip2_at("tt", (code_i, code_q))}
     print(f"iip2_dbm = {held['tt']:.3f}")
     print(f"iip2_untrimmed_dbm = {iip2(typical, 16, 16):.3f}")
     print(f"switch_fit_error_pct = {100 * typical.fit_error:.4f}")
@@ -270,7 +286,7 @@ def main():
     for other in locked:
         if other["name"] == "tt":
             continue
-        held[other["name"]] = iip2(builds[other["name"]], code_i, code_q)
+        held[other["name"]] = iip2_at(other["name"], (code_i, code_q))
         print(f"iip2_{other['name']}_dbm = {held[other['name']]:.3f}")
     print(f"iip2_held_dbm = {min(held.values()):.3f}")
 
@@ -278,7 +294,7 @@ def main():
     drift = {}
     for condition, members in conditions:
         for name in members:
-            drift[name] = iip2(builds[name], *trimmed[condition["name"]]["codes"])
+            drift[name] = iip2_at(name, trimmed[condition["name"]]["codes"])
             print(f"iip2_drift_{name}_dbm = {drift[name]:.3f}")
     print(f"iip2_drift_dbm = {min(drift.values()):.3f}")
     return 0

@@ -157,3 +157,21 @@ def test_walk_leaves_a_rail_code_for_the_rule_to_reject(monkeypatch):
     codes, steps, moves = trim_bench.walk(None, (31, 10), -20.0)
     assert codes == (31, 10) and moves == 0
     assert not trim_bench.passes(steps, codes)
+
+
+def test_trim_die_walks_from_the_searched_codes(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from tarmix import search
+    from tarmix.im2 import LinearIm2
+
+    im2 = LinearIm2(3e-3, 7e-3, 0.0, 0.0, 18.4, 9.6)
+    monkeypatch.setattr(model, "Figures", StepFigures)
+    monkeypatch.setattr(model, "im2_map", lambda receiver, blocker_dbm: im2)
+    # a search that ends two codes above path I's zero, as a strongly coupled die can
+    monkeypatch.setattr(search, "run_search", lambda *args, **kwargs: {"code_i": 21, "code_q": 10, "clocks": 5})
+    receiver = SimpleNamespace(runs=SimpleNamespace(op={"offset_i": 1e-3, "offset_q": -1e-3}))
+    result = trim_bench.trim_die(receiver, 3, str(tmp_path))
+    assert result["searched"] == (21, 10) and result["codes"] == (19, 10) and result["moves"] == 2
+    assert result["passes"] and not result["rail"]
+    assert result["error"] == pytest.approx(2.6)
