@@ -51,7 +51,7 @@ All figures below come from the `.ci/run` of revision 856635d in a fresh clone w
 | slope of the model's IM3 over -40 to -30 dBm (dB/dB) | 3 within 0.2 | 2.917 | 2.887 | 2.860 | 2.940 | model |
 | baseband pole, model (MHz) | 2.5 to 6 | 3.74 | 3.01 | 3.05 | 4.75 | model |
 
-The model (`tarmix/model.py`) is built at each bench's own corner from block runs of the receiver (`benches/model/`), and the switches set its IIP3 at every corner (-0.02 dBm alone at tt, against 9.92 dBm for the LNTA, 10.32 dBm for the TIA input pairs and 14.06 dBm for the TIA output stages).
+The model (`tarmix/model.py`) is built at each bench's own corner from block runs of the receiver (`benches/model/`; the gain bench builds only the linear network, and each build runs the DAC only at the codes it uses), and the switches set its IIP3 at every corner (-0.02 dBm alone at tt, against 9.92 dBm for the LNTA, 10.32 dBm for the TIA input pairs and 14.06 dBm for the TIA output stages).
 
 The trim bench trims each of the 10 seeds as on the tester at each process of the corners, at that process's res, cap and hbt at 27 C and 1.2 V: the RTL searches around the model in the order of `doc/trim_procedure.md` (three rounds of I then Q), the tester's walk moves a path whose zero does not lie between its stored code and the next, and the pass rule is checked at the stored codes. Each process's codes are then held at the corners of that process, the drift of a trimmed die over temperature and supply (`iip2_drift`), and the typical die's codes are also held at the slow and fast corners, a process change that no trimmed die has (`iip2_held`). One build of the model serves every search and hold at the same conditions. The model carries each switch's mismatch as a threshold and a current factor.
 
