@@ -145,13 +145,18 @@ class BlockRuns:
         runs = cls(spice.Corner("kept", "", ""), folder)
         try:
             runs.read_op(open(runs.path("op.log")).read())
-            for name in sorted(entry for entry in os.listdir(folder) if entry.startswith("dac_") and entry.endswith(".log")):
+            for name in runs.dac_logs():
                 text = open(runs.path(name)).read()
                 runs.read_dac(text, sorted(set(int(code) for code in re.findall(r"^vg_ip_(\d+)\s*=", text, re.M))))
         except OSError as error:
             raise ModelError(f"no block runs in {folder}: {error}") from None
         runs.decks = tuple(deck for deck in cls.DECKS if os.path.exists(runs.path(f"{deck}.log")))
         return runs
+
+    def dac_logs(self):
+        """Names of the DAC runs' logs in the folder, in the order they were made (dac_0.log, dac_1.log, ...)."""
+        names = [entry for entry in os.listdir(self.folder) if entry.startswith("dac_") and entry.endswith(".log")]
+        return sorted(names, key=lambda entry: int(entry[4:-4]))
 
     def add_codes(self, codes):
         """The DAC's gate bias at every code asked for that has not been run yet."""
@@ -163,7 +168,7 @@ class BlockRuns:
         if not self.corner.header:
             raise ModelError(f"the kept block runs in {self.folder} hold no DAC run at codes {missing}")
         mask = sum(1 << code for code in missing)
-        name = f"dac_{len([entry for entry in os.listdir(self.folder) if entry.startswith('dac_') and entry.endswith('.log')])}"
+        name = f"dac_{len(self.dac_logs())}"
         self.read_dac(spice.run("benches/model/dac.sp", self.folder, self.corner, {"code_i": 16, "code_q": 16, "code_mask": mask}, name=name), missing)
         return self
 

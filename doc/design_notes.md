@@ -254,4 +254,6 @@ Every op of these decks reaches its solution only by dynamic gmin stepping, afte
 
 The model bench at tt with the decks of revision c69ae4e (run from the working tree just before that commit) reads the same figures as in the fresh-clone CI of revision 6f0cd99 to every printed digit: IIP3 -0.492 dBm, slope 2.9165, pole 3.7411 MHz, model gain 34.9207 dB and in-band gain 30.4705 dB. The trim bench reads the typical figures of seeds 1 and 2 within 0.001 dB of that CI (IIP2 72.833 and 63.559 dBm, untrimmed 54.478 and 52.363 dBm). The fresh-clone CI of revision 856635d, which also carries the repaired switch fit, reads the model bench's IIP3, pole and gain at all four corners to the digits of the README, and the typical die's IIP2, untrimmed IIP2 and held IIP2 of every seed within the 0.05 dB to which the datasheet's table of the earlier CI rounds them (seed 1: 72.826 dBm, against 72.834 dBm in the trim log of the 6f0cd99 CI, read before that CI's folder was removed). On a machine shared with eleven other ngspice runs one build at codes 16 took 182 CPU seconds (op 2.0, DAC 2.0, switch 36.7, lnta 7.9, tia 37.0, ac 67.5, gate 29.3), so the saving is the op deck's 29 s; contention inflates the AC deck's time there.
 
+The first cut of the DAC deck failed at its first code: its pin voltages read v(vdd_bb), a vector that exists only after an op, and the op deck's own first op had provided it before. The deck now takes the supply as a parameter (`vdd_pins`).
+
 Two transient benches were also timed. The gain transient with a 10 ps and a 20 ps largest step took 1156 and 1213 CPU seconds at tt against about 1100 s with 5 ps, and read the gain 0.074 and 0.098 dB low, so it keeps 5 ps: its step is set by reltol, not by the cap. The dcop bench's 150 ns transient for the gate peak took 807 CPU seconds at reltol 1e-4 and 447 s at 1e-3 (both saving only the 14 nodes the peak reads, two runs side by side), and read the peak gate 1.4320 V against 1.4326 V; it now runs the transient at 1e-3, as the gain bench does.
