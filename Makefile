@@ -3,7 +3,7 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/trim_search/base/6_final.gds
 RECEIVER_BENCHES := gain dcop s11 noise tia_loop buffer_loop startup tia_restart
 DESIGN_BENCHES := lnta_block
 
-.PHONY: all typical test pytest signoff trim_coupling iip3 iip2 blocker_step drift crossed crossed_record plots gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
+.PHONY: all typical test pytest signoff trim_coupling iip3 iip2 blocker_step drift frozen decompose crossed crossed_record plots gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
 
 all: typical
 
@@ -47,6 +47,19 @@ DRIFT_SEEDS ?= 1 2 3 4 5 6 7 8 9 10
 DRIFT_JOBS ?= 5
 drift: layout
 	python3 -m tarmix.drift record --tag $(RECORD_TAG) --seeds "$(DRIFT_SEEDS)" --jobs $(DRIFT_JOBS) --record doc/drift_record.md
+
+# the sign-off's die of each seed frozen into a netlist and compared with it on the model's block runs
+FROZEN_SEEDS ?= 1 2 4
+frozen: layout
+	python3 -m tarmix.frozen record --tag $(RECORD_TAG) --seeds "$(FROZEN_SEEDS)" --record doc/frozen_record.md
+
+# one frozen die's blocker step with each group of draws at nominal, on transistors and on the model
+DECOMPOSE_SEED ?= 4
+DECOMPOSE_ALONE ?= switch_size,switch_vt
+DECOMPOSE_JOBS ?= 8
+decompose: layout
+	python3 -m tarmix.frozen decompose --tag $(RECORD_TAG) --seed $(DECOMPOSE_SEED) --alone "$(DECOMPOSE_ALONE)" \
+		--jobs $(DECOMPOSE_JOBS) --record doc/decomposition_record.md
 
 # the datasheet's plots, from the block runs and figures that the last signoff run of tarmix.toml left in build/
 plots:

@@ -23,8 +23,10 @@ class SpiceError(RuntimeError):
 class Corner:
     """Header and netlist of one corner and seed, as signoff hands them to a command."""
 
-    def __init__(self, name, header, netlist, seed=None):
+    def __init__(self, name, header, netlist, seed=None, own_top=False):
         self.name, self.header, self.netlist, self.seed = name, header, netlist, seed
+        # a frozen die's netlist holds its own tarmix
+        self.own_top = own_top
 
     @classmethod
     def from_environment(cls):
@@ -59,7 +61,7 @@ class Corner:
             header, count = re.subn(pattern, replacement, header, flags=re.M)
             if count == 0:
                 raise SpiceError(f"the header of {self.name} has no line for {pattern}")
-        return Corner(name, header, self.netlist, self.seed)
+        return Corner(name, header, self.netlist, self.seed, self.own_top)
 
 
 def spiceinit(folder):
@@ -80,8 +82,9 @@ def run(deck, folder, corner, params=None, name="run"):
     header = os.path.join(folder, f"{name}.header.spice")
     with open(header, "w") as out:
         out.write(corner.header)
-    lines = [title, f".include {header}", f".include {corner.netlist}",
-             f".include {ROOT}/cells/tarmix.spice"]
+    lines = [title, f".include {header}", f".include {corner.netlist}"]
+    if not corner.own_top:
+        lines.append(f".include {ROOT}/cells/tarmix.spice")
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     with open(os.path.join(folder, f"{name}.sp"), "w") as out:
         out.write("\n".join(lines) + "\n" + body.replace("$ROOT", ROOT))

@@ -7,6 +7,7 @@ model block run: operating point and dac transfer
 .control
 op
 let vcm = v(xtop.vcm)
+let vgb = v(xtop.vgb)
 let v_rf_p = v(xtop.rf_p)
 let v_rf_n = v(xtop.rf_n)
 let v_lna_gate = v(xtop.xlnta.gate)
@@ -14,7 +15,7 @@ let v_lna_drain = v(xtop.xlnta.drain)
 let i_lna_drain = -i(v.xtop.xlnta.vdrain)
 let offset_i = v(out_i_p) - v(out_i_n)
 let offset_q = v(out_q_p) - v(out_q_n)
-print vcm v_rf_p v_rf_n v_lna_gate v_lna_drain i_lna_drain offset_i offset_q
+print vcm vgb v_rf_p v_rf_n v_lna_gate v_lna_drain i_lna_drain offset_i offset_q
 foreach tia i q
   let v_{$tia}_in_p = v(xtop.bb_{$tia}_p)
   let v_{$tia}_in_n = v(xtop.bb_{$tia}_n)
