@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below was worked as a concrete case, and the plan was fixed before the circuits were drawn up.
 A second set of cases, found later by reading the plan and the specification, is in the second table.
-The third table holds the cases found by running the first release again, in a fresh clone and beyond its own benches, and the fourth those found the same way in the second release.
+The third table holds the cases found by running the first release again, in a fresh clone and beyond its own benches, and the fourth and fifth those found the same way in the second and third releases.
 Benches named here are decks in ``benches/`` and rows are those of ``signoff/tarmix.toml``.
 
 First review
@@ -189,3 +189,55 @@ G1, G2, G4, G5 and G6 are serious.
      - serious
      - A die passes when both codes lie in 1 to 30 and each path's steps at its stored code and at the next code toward its zero have opposite signs, at any step size. The tester walks a path whose two steps share a sign to the next code (at most four moves). Searching each process showed that the model's DACs couple the paths by 0.33 at a slow die's trim condition and 0.61 at a fast one, so the procedure now makes three rounds of searches. The IIP2 and margin that the procedure claims come from the worst residual on transistors, +63.7 dBm (``doc/trim_procedure.md``).
      - The trim bench checks the rule at each process's stored codes, row ``trim_pass_rule`` (samples 10): no miss at any seed or process, with one move of the walk at each of three seeds, all at the fast trim condition, in the fresh-clone CI of revision 856635d. ``make drift`` checks it at the same searches (no search in range fails it at any of the ten seeds).
+
+Review of the third release
+---------------------------
+
+The release with the per-die trim at each process, the drift row, the bracketing pass rule and the settled blocker-step record was run again in a fresh clone and, at two mismatch draws that no bench uses, on transistors and on the model.
+H1 to H4 are serious.
+Cases whose fix is not built yet say so, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The drift row is judged on a model whose zeros lie 2 to 6 codes from the transistors' and that reads 1.5 to 8.6 dB less IIP2 than the transistors at the same codes at -30 C, 1.08 V and at 85 C, 1.32 V, where a typical die on transistors keeps at least +58.4 dBm.
+     - serious
+     - Find the mechanism (H2), then hold the model's zeros within one code of the transistors' at the trim condition and at -30 C, 1.08 V, and judge the drift row on that model. The repair of the model is not built yet.
+     - Not built yet. The seed-4 decomposition that names the mechanism is in ``doc/design_notes.md`` and ``doc/decomposition_record.md``. ``model-trim-zeros`` and ``tarmix:spec:iip2_drift`` stand in ``signoff/pending``.
+   * - H2
+     - Every decomposition of the gap turned one group's mismatch off, which redraws every later device, so each run was a new die and the missing mismatch was never isolated.
+     - serious
+     - Frozen draws. One op at the seed reads every device's drawn values, and a netlist with those values explicit through copies of the kit's subcircuits reproduces the die (``tarmix/frozen.py``). One group's draws are then set to nominal with every other kept, on transistors and on the model, and a group is also kept alone.
+     - ``make frozen`` at seeds 1, 2 and 4 (``doc/frozen_record.md``): the frozen die against the sign-off's on the model's op, DAC, gate and AC runs. ``make decompose`` at seed 4 (``doc/decomposition_record.md``), with the blocker step of the frozen die against the sign-off's die. ``tests/test_frozen.py`` runs single kit devices at a seed against their frozen copies and catches a dropped, moved or swapped draw.
+   * - H3
+     - A model build at a draw that no bench uses failed every DC continuation at a point of its switch sweep on the whole receiver, fell back to a transient operating point and never finished, so the sample gave no figure.
+     - serious
+     - Device sweeps on the device alone at its frozen draws with its terminals held, and a recorded target that builds the slow and fast trim conditions at 30 draws that no row uses. Not built yet.
+     - Not built yet. ``review-h3-builds`` stands in ``signoff/pending``.
+   * - H4
+     - CI took 408 to 460 CPU minutes on an idle 8-core machine, and with other simulations on the machine the gain and flow benches ran out of time. Each of the trim bench's builds spends about 110 of its 195 CPU seconds solving the whole receiver at every point of a device sweep and in the gate transient.
+     - serious
+     - The device sweeps and the gate waveforms on the frozen devices alone, the op, the DAC and the AC network staying on the whole receiver, and the other cuts of the per-deck times. Not built yet.
+     - Not built yet. ``ci-time`` stands in ``signoff/pending`` with the wall and CPU time of ``.ci/run`` recorded in ``doc/design_notes.md``.
+   * - H5
+     - Each gate's freeze pull-up conducts backwards once the gate swings above vdd_lo (0.37 uA at 1.50 V and 4.8 uA at 1.60 V at 27 C), which lowers each gate's bias through its 20 kohm Rb during the LO's high part, differently for each switch.
+     - minor
+     - ``make crossed`` prints each gate's DC bias with the LO running against its DAC output at the hot high-supply crossings, and the pull-ups are kept off above the supply where the two gates of a pair differ by more than a quarter code. Not built yet.
+     - Not built yet. ``review-h5-pullups`` stands in ``signoff/pending``.
+   * - H6
+     - The met row ``iip2_held`` (51.6 dBm at its worst seed) still listed three attempts as out of reach, a key that marks a row which analysis and three attempts show cannot be met.
+     - minor
+     - The key is removed from the row.
+     - ``signoff run signoff/tarmix.toml``, which judges the row as met at every seed.
+   * - H7
+     - The noise, s11, tia_loop and tia_restart benches reach their operating point only through ngspice's transient fallback, so a node may float or be unsettled.
+     - minor
+     - ``.nodeset`` values on the bias nodes so that each op converges directly, or the fallback's op shown equal to a settled transient's within 1 mV at every corner. Not built yet.
+     - Not built yet. ``review-h7-fallback-ops`` stands in ``signoff/pending``.

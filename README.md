@@ -154,6 +154,8 @@ When both paths are searched at once, each path's early decisions are made while
 | `make iip2 IIP2_RUNS="1:16:16 2:16:16"` | IIP2 on transistors at tt with the sign-off's mismatch of each seed at the given trim codes (SEED:CODE_I:CODE_Q), run through `signoff sim benches/records/records.toml` and appended to `doc/iip2_record.md` |
 | `make blocker_step BLOCKER_SEEDS="1 2 4"` | the tester's own trim measurement on transistors at tt with the sign-off's mismatch of each seed: the DC step of each output when a -20 dBm CW blocker 190 MHz below the LO is switched on, at codes (16, 16), (24, 16) and (16, 24), the zeros of that map, and the codes that the RTL search stores on it, beside the model's zeros given as `MODEL_ZEROS="SEED:ZERO_I:ZERO_Q ..."`, appended to `doc/blocker_step_record.md` (three runs per seed one after another, three seeds at a time) |
 | `make drift DRIFT_SEEDS="1 2 3 4 5 6 7 8 9 10"` | each process's trim code, searched on the RTL around the model at 27 C and 1.2 V and walked as on the tester, held at -30 and 85 C with 1.08 and 1.32 V at that process, for the sign-off's mismatch of each seed, run through `signoff sim benches/records/records.toml` (five seeds at a time, two builds of each side by side) and appended to `doc/drift_record.md` |
+| `make frozen FROZEN_SEEDS="1 2 4"` | the sign-off's die of each seed frozen into a netlist (every device's draws read after one op and written explicit) and compared with the sampled die on the model's op, DAC, gate and AC runs, appended to `doc/frozen_record.md` |
+| `make decompose DECOMPOSE_SEED=4` | the tester's blocker step at codes (16, 16) of one frozen die with each group of draws at nominal, all of them, none, and the groups of `DECOMPOSE_ALONE` kept alone, on transistors (`DECOMPOSE_JOBS` runs at a time, about 53 CPU minutes each) and on the model built from the same netlists, appended to `doc/decomposition_record.md` |
 | `make crossed` | the short benches once at the crossed corners of `benches/records/crossed_corners.toml`, and the gain bench at the corners named by `CROSSED_GAIN`, into `build/crossed/`, then `make crossed_record` (about 30 minutes, three ngspice runs at a time) |
 | `make crossed_record` | rewrites `doc/crossed_corners.md` from the runs already in `build/crossed/`: signoff's own tables of each run, the values at each corner beside the rows' limits, and the rows that signoff gives as missed or not measured |
 
@@ -168,7 +170,7 @@ ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Icarus Verilog, Python
 | `layout/` | the drawing scripts of the core (`core.py`) and its LO driver (`lo_driver.py`), the configuration that gives Magic's own extraction, and the script of the layout plots |
 | `flow/` | the OpenROAD flow of the trim search logic: its configuration, constraints, clock tree step, track and routing settings, and the scripts that time the routed design at one Liberty corner and check its routing |
 | `benches/` | ngspice decks, one per figure group, the model's block runs in `benches/model/`, and in `benches/records/` the two-tone deck and the configurations of recorded make targets |
-| `tarmix/` | Python code: the model with its gain, model and trim benches, the noise combination, the trim sensitivity, two-tone, blocker-step, drift and crossed-corner records, the joining of the extracted core's fingers, the IM2 map, the production tester's model, and the runners of the trim search, the logic bench and the flow bench |
+| `tarmix/` | Python code: the model with its gain, model and trim benches, the noise combination, the trim sensitivity, two-tone, blocker-step, drift and crossed-corner records, the joining of the extracted core's fingers, the frozen die and its decomposition, the IM2 map, the production tester's model, and the runners of the trim search, the logic bench and the flow bench |
 | `tests/` | pytest tests with their inputs in `tests/cases/`, the logic testbench and reset test in `tests/logic/`, and the planted fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the receiver (`tarmix.toml`) and of the drawn core (`core.toml`), the copy of the locked limits, and the pending list |
-| `doc/` | the datasheet, the trim procedure, the design review table, design notes, the trim coupling, IIP3, IIP2, blocker-step, drift and crossed-corner records, the attempts on the held-code IIP2, and the plots |
+| `doc/` | the datasheet, the trim procedure, the design review table, design notes, the trim coupling, IIP3, IIP2, blocker-step, frozen-die, decomposition, drift and crossed-corner records, the attempts on the held-code IIP2, and the plots |
