@@ -86,7 +86,7 @@ The drawn core has its own sign-off, `signoff/core.toml`, on the core alone from
 
 The trim DACs' cross effect on the other path's IM2 is 0.095 of their own effect at tt on the extracted core, against 0.24 on the schematic and 1.65 in the first release (`make trim_coupling`, recorded in `doc/trim_coupling.md`). The drawn core adds an IM2 of 3.6 uV per path at mid-scale, about 1.4 codes of trim.
 
-On transistors at tt with the extracted core, the tester's own measurement, the DC step of each output when a -20 dBm blocker 190 MHz below is switched on, was made at seeds 1, 2 and 4 with three code pairs each (`make blocker_step` on revision d967c31, with the blocker at 900 ns so that every run meets its drift and settling checks, recorded in `doc/blocker_step_record.md`). Each code moves its own path's step by 27.7 to 31.8 uV and the other path's by under 0.7 uV, as on the model (28.5 to 32.6 uV). The zeros of the two differ by up to 5.86 codes (seed 4, path I), so the model's searched codes are not confirmed on transistors; six attempts at the cause are recorded in `doc/design_notes.md` and the item stands in `signoff/pending`. At the codes that the tester's search stores on the transistors' own map, the IIP2 on transistors is 75.56, 63.73 and 71.43 dBm on the worse path at seeds 1, 2 and 4 (`make iip2` at (7, 18) on revision 633e1d9 and at (15, 23) and (3, 14) on revision d967c31, `doc/iip2_record.md`), against 72.83, 63.56 and 70.57 dBm on the model at its own codes.
+On transistors at tt with the extracted core, the tester's own measurement, the DC step of each output when a -20 dBm blocker 190 MHz below is switched on, was made at seeds 1, 2 and 4 with three code pairs each (`make blocker_step` on revision d967c31, with the blocker at 900 ns so that every run meets its drift and settling checks, recorded in `doc/blocker_step_record.md`). Each code moves its own path's step by 27.7 to 31.8 uV and the other path's by under 0.7 uV, as on the model (28.5 to 32.6 uV). The zeros of the two differ by up to 5.86 codes (seed 4, path I), so the model's searched codes are not confirmed on transistors; seven attempts at the cause are recorded in `doc/design_notes.md` and the item stands in `signoff/pending`. The seventh froze the sign-off's die of seed 4 into a netlist (`make frozen`, which reproduces the sampled die at seeds 1, 2 and 4 within 0.0042 uV on the op and DAC and within 2.6e-7 relative on the model's gate and AC runs on revision f138633, `doc/frozen_record.md`) and set each group of draws to nominal with every other kept, on transistors and on the model (runs of revision 4098109, `doc/decomposition_record.md`). The switches' length draws carry 4.87 of the 5.63 codes between the two on path I and 2.36 of the 3.46 on path Q, and the same when kept alone. The model holds the switches' capacitances at the static LO's linear values, so it lacks the charge that a length draw moves, and it is not repaired yet. At the codes that the tester's search stores on the transistors' own map, the IIP2 on transistors is 75.56, 63.73 and 71.43 dBm on the worse path at seeds 1, 2 and 4 (`make iip2` at (7, 18) on revision 633e1d9 and at (15, 23) and (3, 14) on revision d967c31, `doc/iip2_record.md`), against 72.83, 63.56 and 70.57 dBm on the model at its own codes.
 
 The two-tone records on transistors were made before the gate bias followed the reference current, so they describe the earlier circuit. The out-of-band IIP3 was 1.62 dBm on the worse path (`make iip3` on revision 10f0e58, recorded in `doc/iip3_record.md`), with the product rising by 2.88 to 2.91 dB per dB over -35 to -25 dBm per tone, against 0.53 dBm on the model of that revision. Untrimmed, the IIP2 was 53.16 dBm at seed 1 and 53.14 dBm at seed 2 on the worse path (`make iip2`, recorded in `doc/iip2_record.md`), and each run drew exactly the sign-off's mismatch of its seed.
 

@@ -135,7 +135,7 @@ The drift of a trimmed die: each process's codes are searched at its trim condit
 
 The drift row misses at seed 4, ss_cold, by 1.2 dB. There the model's zero of path I lies at code 11.48 at the slow trim condition and at 6.86 at -30 C and 1.08 V, 4.6 codes away, and at 16.21 at 85 C and 1.32 V (read by a scratch script from the kept block runs of the drift record at seed 4, with the DAC run again at code 24). The DAC's step follows the supply, 0.449 mV at 1.08 V against 0.500 mV at 1.2 V, which accounts for about half a code; the rest is the IM2's own move with supply and temperature. `make drift` holds each process's codes at all four extremes (`doc/drift_record.md`): over the ten seeds (revision 8665999, and 856635d for seeds 5 and 7) every process's worst lies at -30 C and 1.08 V, and the worst of all is 48.77 dBm (seed 4, ss). The row stands in `signoff/pending`, and three recorded attempts are owed.
 
-On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make blocker_step` on revision d967c31, `doc/blocker_step_record.md`): the DC step of each output when a -20 dBm blocker 190 MHz below the channel is switched on at 900 ns, at three code pairs, read after the start-up and the blocker's settling (drift at most 0.265 uV, settling at most 0.833 uV). Each DAC code moves its own path's step by 27.7 to 31.8 uV, against 28.5 to 32.6 uV on the model, and the other path's by under 0.7 uV. The zeros differ, as the table shows, and the model's searched codes are therefore not confirmed on transistors. The cause is not found after six recorded attempts (`doc/design_notes.md`), and the item stands in `signoff/pending`.
+On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make blocker_step` on revision d967c31, `doc/blocker_step_record.md`): the DC step of each output when a -20 dBm blocker 190 MHz below the channel is switched on at 900 ns, at three code pairs, read after the start-up and the blocker's settling (drift at most 0.265 uV, settling at most 0.833 uV). Each DAC code moves its own path's step by 27.7 to 31.8 uV, against 28.5 to 32.6 uV on the model, and the other path's by under 0.7 uV. The zeros differ, as the table shows, and the model's searched codes are therefore not confirmed on transistors. The seventh recorded attempt (`doc/design_notes.md`) froze the die of seed 4 and traced 4.87 of the 5.63 codes of path I and 2.36 of the 3.46 of path Q to the switches' length draws, whose charge the model does not carry (runs of revision 4098109, `doc/decomposition_record.md`). The model is not repaired yet, and the item stands in `signoff/pending`.
 
 | seed | zeros on transistors I, Q | zeros on the model I, Q | transistors less model (codes) |
 |---|---|---|---|

@@ -224,6 +224,34 @@ The fit and the split add about 13 s of CPU time to a seed, against about 2.5 CP
 
 The remaining suspects are the parts of the circuit that the model takes as linear around the static operating point while the LO runs: the LO drivers, the gate bias path (rb to the DAC outputs) and the TIA's common-mode loop, and the switches' charge, which the model holds at the static LO's linear capacitances. The tester trims on its own measurement, and at the codes that the search stores on the transistors' map every seed is above +50 dBm on transistors, but the trim bench's codes and figures remain the model's. The item stands in `signoff/pending` as `model-trim-zeros`.
 
+**Frozen draws (seventh attempt).** Attempt 5 failed as a decomposition because the kit draws mismatch in netlist order, so turning one device's mismatch off redraws every later device and makes a new die. From revision f138633 on, `tarmix/frozen.py` reads every drawn value of a sample after one op of the whole receiver (306 devices, 1061 values at each seed) and writes the die with those values explicit, through copies of the kit's own subcircuits whose draws are parameters (`doc/frozen_record.md`). `make frozen` at seeds 1, 2 and 4 on revision f138633 held the frozen die to the sign-off's within 0.0042 uV on the op and DAC figures, 1.1e-9 relative on the LNTA current, 2.4e-10 on the gate waveforms and 2.6e-7 on the AC transfers, against 1 uV and 1e-6. At seed 4 the frozen die's blocker step at codes (16, 16) on transistors reads +383.678 and +40.457 uV against +383.679 and +40.457 uV on the sign-off's die, a difference of 0.001 uV (the steps of `make decompose` run one by one through `python3 -m tarmix.frozen transistors`, `model` and `table` on revision 4098109, section 4098109-extracted of `doc/decomposition_record.md`).
+
+**The gap at seed 4, group by group.** The same runs give the blocker step at codes (16, 16) on transistors (the blocker-step record's deck and windows, 1400 ns, extracted core, tt) and on the model built from the same frozen netlists, with each group of draws at nominal and every other kept, with all of them at nominal, and with each group kept alone. A share is the whole die's step less the step without the group; an alone figure is the group's die less the all-nominal die. In codes, at 30.631 and 31.753 uV a code (the own effects of seed 4 in the blocker-step record of revision d967c31):
+
+| group | share, transistors I, Q | share, model I, Q | transistors less model I, Q | alone, transistors I, Q | alone, model I, Q |
+|---|---|---|---|---|---|
+| switches' lengths and widths | +12.51, -0.13 | +7.64, -2.50 | +4.87, +2.36 | +12.60, -0.02 | +7.51, -2.51 |
+| switches' delvto and factuo | -1.64, -0.68 | -1.74, -0.85 | +0.10, +0.16 | -1.56, -0.65 | -1.68, -0.81 |
+| LO drivers | -0.47, +0.13 | +0.01, +0.17 | -0.48, -0.04 | -0.38, -0.04 | +0.01, +0.10 |
+| TIA input pairs | +0.39, -0.19 | +0.08, -0.15 | +0.31, -0.04 | +0.41, -0.25 | +0.08, -0.15 |
+| rest of each TIA | +0.97, +1.91 | +0.45, +0.97 | +0.52, +0.94 | +0.89, +1.95 | +0.50, +1.06 |
+| DACs and bias | +0.55, -0.23 | +0.46, -0.16 | +0.08, -0.07 | +0.05, +0.02 | +0.03, +0.03 |
+| LNTA | -0.76, -0.07 | -0.34, +0.12 | -0.42, -0.19 | -0.07, -0.03 | -0.04, -0.03 |
+| resistors and capacitors elsewhere | -0.47, -0.29 | -0.46, -0.35 | -0.02, +0.06 | -0.44, -0.28 | -0.46, -0.33 |
+| whole die less all-nominal die | +11.27, +0.55 | +6.05, -2.70 | +5.22, +3.25 | | |
+| sum of the shares | +11.08, +0.46 | +6.11, -2.73 | | | |
+| residual | +0.19, +0.10 | -0.06, +0.03 | | | |
+
+The all-nominal die reads +38.534 and +22.867 uV on transistors against +25.991 and +16.293 uV on the model, 0.41 and 0.21 codes apart, and the whole die +383.678 and +40.457 uV against +211.275 and -69.421 uV, 5.63 and 3.46 codes apart. The residual is under 0.2 codes on both sides, so the groups barely interact, and each knock-out share agrees with its alone run within 0.17 codes on transistors and on the model, except those of the LNTA and of the DACs and bias on transistors (shares -0.76 and +0.55 codes on path I, alone -0.07 and +0.05), which act through the other groups. The switches' lengths and widths carry 4.87 of the 5.63 codes of path I and 2.36 of the 3.46 codes of path Q, and their alone runs give the same, 5.09 and 2.49 codes. The rest of each TIA carries 0.52 and 0.94 codes (alone 0.39 and 0.89), the LO drivers -0.48 and -0.04 (alone -0.39 and -0.14), the input pairs 0.31 and -0.04 (alone 0.33 and -0.10). The LNTA's share differs by -0.42 codes on path I, but its alone runs agree within 0.03 codes, so that part is an interaction with other groups. The switches' delvto and factuo, which the model's split carries, agree within 0.16 codes, and the DACs and bias and the resistors and capacitors within 0.08.
+
+**The mechanism: the switches' length draws.** The width draws of the eight 40 um switches are under 0.02% of their width, so the group's share is that of the lengths, which at seed 4 lie from -2.2% to +3.2% of 130 nm. Path I's two switches into bb_i_p (i1 +3.2%, i4 +2.5%) are both longer than its two into bb_i_n (i2 -2.2%, i3 -0.7%). Attempt 1 gave each switch its own DC table of channel current against gate, drain and source, the whole quasi-static effect of a length draw, and moved seed 4 away from the transistors, so what the model misses is the part of a length draw that is not in the channel current: the switches' charge. A scratch deck of the eight switches alone at their frozen draws (the frozen subcircuits of this die, drain and source at 0.6 V, the gate's AC current at 1 GHz, run by hand and not kept) reads each gate capacitance against switch i1, the model's reference: at a gate of 1.3 V i2 -7.3%, i3 -5.4%, i4 -1.0%, q1 -1.2%, q2 -5.0%, q3 -3.0% and q4 -6.6% (i1 41.95 fF), while the channel conductance moves by -0.97% to -4.7% there and by -0.1% to +1.8% at 1.6 V. A shorter switch thus has less gate capacitance (i2, 5.2% shorter than i1, 7.3% less) and, at the gate levels where the switches conduct most, more conductance, so a length draw moves the charge against the conductance. Path I's two halves differ by about 5.8% of 42 fF. Path Q's halves are balanced by output (q1 and q4 into bb_q_p, q2 and q3 into bb_q_n) and differ by RF side (q1 and q3 on rf_p are the longer), so how the charge turns into each path's step is not read from this table. The model holds every capacitance of the mixer at the static LO's linear values from the AC runs, and its harmonic balance carries only the switches' channel current, so a charge that differs between the two switches of a half and moves with the gate is rectified by the blocker on transistors and not on the model. The knock-out and the alone runs agree on the group; the charge within it is named from attempt 1 and from the device-alone capacitances, and is shown on the model only when the next model carries it. The second suspect, the switches' DC state with the LO running, is not what the table shows: its parts that the model lacks (the TIA's output stages and common-mode loop in the rest of each TIA, the LO drivers) carry at most 0.94 codes.
+
+**Cost of the mechanism in a build.** Each switch's charges (gate, drain and source) against gate, drain and source, swept on the switch alone at its frozen draws: a DC sweep of one 40 um switch over 1,271 points with the kit model's capacitances took 0.2 CPU seconds in a scratch run, so the eight take about 2 CPU seconds, against the 38.5 s of the switch deck on the whole receiver. In the harmonic balance the charge adds, for each switch, the time derivative of the part of q(x0 + x) that the linear network leaves out, on the same time grid and at the same nodes as the channel current's residual; that is about as much work as the current's residual, and one DC step of the model, every device's residual included, takes 3.9 s. The mechanism would therefore cost about 5 to 10 CPU seconds a build, inside the 30 s allowed, and needs no transient of the whole receiver (about 18 CPU minutes a build).
+
+**Run times.** The 19 transistor runs ran in two waves of eleven and eight, one thread each, with two model builds beside them on 8 cores: 59 to 62 CPU minutes and 87 to 92 minutes of wall time each in the first wave, and 67 to 69 CPU minutes and 74 to 76 minutes in the second. Every run started from its own operating point: each variant is a new die, and only the sign-off's die had a settled run before, which was run again to compare with the frozen die. Every run meets the record's checks (settling at most 0.75 uV, drift at most 0.20 uV). The 19 model builds took 2 hours 17 minutes of wall time, two at a time beside those runs.
+
+**The kit model's capacitance outputs.** The PSP operating-point output cgg of switch i1 at a gate of 1.3 V read 16.9 fF, against 41.95 fF from the AC current of the same gate, and its relative differences between switches were about 2.5 times those of the AC run. Charge tables for the model are therefore to be taken from AC or transient runs of the device, not from that output, until the difference is understood.
+
 ## Run times of this release
 
 The `.ci/run` of revision dd3b5cf in a fresh clone with an empty HOME took 35 min 10 s of wall time (2110 s) and 201 CPU minutes on 8 cores, with SIGNOFF PASS for core and SIGNOFF OPEN for tarmix. For most of it, two or three ngspice runs of `make iip2` shared the machine. It is over the 30 minutes that CI aims at. The trim bench alone builds the model 40 times (four corners for each of ten seeds), about 70 CPU minutes, and the four gain transients take about 50. The run of revision 206091d, with three such runs beside it, took 38 min 0 s and 217 CPU minutes, and gave the same figures.
