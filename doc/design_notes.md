@@ -262,6 +262,8 @@ The `.ci/run` of revision 6f0cd99 (the blocker-step record with settled windows 
 
 The `.ci/run` of revision 856635d, the first with the drift row (six model builds and three searches a seed in the trim bench), took 65 min 28 s of wall time (3928 s) and 460 CPU minutes (453 user, 7 system) on 8 cores in a fresh clone with an empty HOME and nothing else on the machine. It ended SIGNOFF PASS for core and SIGNOFF OPEN for tarmix, whose one failing row, iip2_drift, is pending. The signoff spec check of tarmix took 3520 s and its fault check 385 s. Summed over each bench's run folders (first to last file written), the trim bench's ten seeds took 13,326 s of wall time with up to three ngspice runs each, the four gain runs 8,694 s, dcop 1,791 s, the model bench 1,001 s, flow 582 s, logic 456 s and the mismatch bench 396 s; the other benches took under 600 s together. What is left against 150 CPU minutes and 25 minutes: the trim bench's 60 model builds (about 3 CPU minutes each on an idle machine) and its 30 searches of six passes (about a minute each), the four gain transients (about 18 CPU minutes each on an idle machine, more on a full one), and in every build the AC sweeps, the switch and TIA sweeps and the gate transient, which were not cut. At 460 CPU minutes this CI would need about 230 minutes on 2 cores, against the 120 allowed.
 
+The `.ci/run` of revision a8d4e08 (the frozen die and the seed-4 decomposition, which add no bench to CI) took 65 min 56 s of wall time (3956 s) and 437 CPU minutes (429 user, 7 system) on 8 cores in a fresh clone with an empty HOME and nothing else on the machine. SIGNOFF PASS for core, but SIGNOFF FAIL for tarmix: besides the pending iip2_drift, the gain bench at ff_cold had not finished after its 40 minutes, so the rows gain and model_gain had no value there. Its other corners had taken 36 to 40 minutes with CI's other benches beside them, against about 20 CPU minutes at one corner on an idle machine, so 40 minutes was only twice the bench's idle time and the earlier CIs had passed by a margin of a few minutes. The bench's limit is now 75 minutes, over three times its idle time. The signoff spec check of tarmix took 3532 s and its fault check 402 s.
+
 ### The decks of one model build
 
 Each deck of one model build was timed at tt, seed 1, on the block-run decks of revision ce3646f with nothing else on the machine: `model.build` run from a scratch script with the CPU time of each ngspice run taken from the operating system (user and system time of the child).
