@@ -264,6 +264,8 @@ The `.ci/run` of revision 856635d, the first with the drift row (six model build
 
 The `.ci/run` of revision a8d4e08 (the frozen die and the seed-4 decomposition, which add no bench to CI) took 65 min 56 s of wall time (3956 s) and 437 CPU minutes (429 user, 7 system) on 8 cores in a fresh clone with an empty HOME and nothing else on the machine. SIGNOFF PASS for core, but SIGNOFF FAIL for tarmix: besides the pending iip2_drift, the gain bench at ff_cold had not finished after its 40 minutes, so the rows gain and model_gain had no value there. Its other corners had taken 36 to 40 minutes with CI's other benches beside them, against about 20 CPU minutes at one corner on an idle machine, so 40 minutes was only twice the bench's idle time and the earlier CIs had passed by a margin of a few minutes. The bench's limit is now 75 minutes, over three times its idle time. The signoff spec check of tarmix took 3532 s and its fault check 402 s.
 
+The `.ci/run` of revision 402bad8 (the gain bench's 75-minute limit) took 56 min 54 s of wall time (3414 s by the time of the whole script, 3410 s between the script's own marks) and 412 CPU minutes (406 user, 6 system) on 8 cores in a fresh clone with an empty HOME and nothing else on the machine. It ended SIGNOFF PASS for core and SIGNOFF OPEN for tarmix, whose one failing row, iip2_drift (48.769 dBm), is pending, with every figure as in the CI of revision a8d4e08 (IIP3 -4.436 dBm, IIP2 62.075 dBm, held 51.591 dBm, gain_tt 34.848 dB, NF 5.454 dB) and the gain rows now valued at every corner. The signoff spec check of tarmix took 3076 s and its fault check 312 s.
+
 ### The decks of one model build
 
 Each deck of one model build was timed at tt, seed 1, on the block-run decks of revision ce3646f with nothing else on the machine: `model.build` run from a scratch script with the CPU time of each ngspice run taken from the operating system (user and system time of the child).
