@@ -28,9 +28,11 @@ iip3: layout
 		--levels $(IIP3_LEVELS) $(if $(MODEL_IIP3_DBM),--model-iip3-dbm $(MODEL_IIP3_DBM)) --record doc/iip3_record.md
 
 # runs as SEED:CODE_I:CODE_Q, e.g. IIP2_RUNS="1:16:16 2:16:16", and model figures as SEED:CODE_I:CODE_Q=DBM
+# RECORD_CORNER is tt or a corner of benches/records/records.toml at the typical process, e.g. tt_m30c_1v08
+RECORD_CORNER ?= tt
 iip2: layout
 	$(if $(strip $(IIP2_RUNS)),,$(error IIP2_RUNS names no run, e.g. IIP2_RUNS="1:16:16 2:16:16"))
-	python3 -m tarmix.two_tone iip2 --tag $(RECORD_TAG) --core build/layout/core.pex.spice \
+	python3 -m tarmix.two_tone iip2 --tag $(RECORD_TAG) --core build/layout/core.pex.spice --corner $(RECORD_CORNER) \
 		--runs "$(IIP2_RUNS)" $(foreach model,$(MODEL_IIP2),--model-iip2 $(model)) --record doc/iip2_record.md
 
 # the tester's blocker step at three code pairs per seed, e.g. BLOCKER_SEEDS="1 2 4", and the model's zeros
@@ -39,7 +41,7 @@ BLOCKER_SEEDS ?= 1 2 4
 MODEL_ZEROS ?=
 blocker_step: layout
 	$(if $(strip $(BLOCKER_SEEDS)),,$(error BLOCKER_SEEDS names no seed, e.g. BLOCKER_SEEDS="1 2 4"))
-	python3 -m tarmix.blocker_step record --tag $(RECORD_TAG) --core build/layout/core.pex.spice \
+	python3 -m tarmix.blocker_step record --tag $(RECORD_TAG) --core build/layout/core.pex.spice --corner $(RECORD_CORNER) \
 		--seeds "$(BLOCKER_SEEDS)" --model-zeros "$(MODEL_ZEROS)" --record doc/blocker_step_record.md
 
 # each process's trimmed code held at the four temperature and supply extremes for ten seeds, on the model

@@ -19,6 +19,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join("benches", "records", "two_tone.sp")
@@ -55,8 +56,8 @@ TYPICAL_HEADER = """\
 .lib {models}/cornerHBT.lib hbt_typ
 .lib {models}/cornerDIO.lib dio_tt
 .include {models}/sg13g2_bondpad.lib
-.temp 27
-.param vdd=1.2
+.temp {temp:g}
+.param vdd={vdd:g}
 """
 
 SPICEINIT = """\
@@ -75,6 +76,45 @@ CORE_SCHEMATIC = ".include $ROOT/cells/core.spice"
 
 class TwoToneError(ValueError):
     pass
+
+
+class RecordCorner:
+    """A corner at which the records run: the typical process at a temperature (C) and supply (V)."""
+
+    def __init__(self, name, temp, vdd):
+        self.name, self.temp, self.vdd = name, temp, vdd
+
+    def text(self):
+        if self.name == "tt":
+            return "typical corner"
+        return f"corner {self.name} (typical process, {self.temp:g} C, {self.vdd:g} V)"
+
+
+TYPICAL = RecordCorner("tt", 27, 1.2)
+
+
+def record_corner(name, config=None):
+    """The corner called name: tt, or one of the records configuration's own corners at the typical process.
+
+    The runs without mismatch are written with the typical models, so a corner
+    of another process, or with other passives, is refused.
+    """
+    if name == "tt":
+        return TYPICAL
+    try:
+        with open(config or os.path.join(ROOT, CONFIG), "rb") as source:
+            found = [corner for corner in tomllib.load(source).get("corner", []) if corner.get("name") == name]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TwoToneError(f"cannot read the records' corners: {error}") from None
+    if len(found) != 1:
+        raise TwoToneError(f"the records configuration names no single corner {name!r}")
+    corner = found[0]
+    if corner.get("process") != "tt" or any(corner.get(item, "typ") != "typ" for item in ("res", "cap", "hbt")):
+        raise TwoToneError(f"corner {name} is not at the typical process with typical passives")
+    try:
+        return RecordCorner(name, float(corner["temp"]), float(corner["vdd"]))
+    except (KeyError, TypeError, ValueError):
+        raise TwoToneError(f"corner {name} lacks a temperature or supply") from None
 
 
 class Run:
@@ -149,8 +189,9 @@ def read_deck():
     return title, body
 
 
-def write_typical(folder, params, cells, core=None):
-    """A run without mismatch at the typical corner, with the core from core if given."""
+def write_typical(folder, params, cells, core=None, corner=TYPICAL):
+    """A run without mismatch at the typical process and the corner's temperature and supply, with the core
+    from core if given."""
     os.makedirs(folder, exist_ok=True)
     pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
     with open(os.path.join(folder, ".spiceinit"), "w") as out:
@@ -159,7 +200,7 @@ def write_typical(folder, params, cells, core=None):
     if CORE_SCHEMATIC not in body:
         raise TwoToneError("the deck does not include the core's schematic")
     body = body.replace("$ROOT/cells", cells).replace("$ROOT", ROOT)
-    header = TYPICAL_HEADER.format(models=os.path.join(pdk, "models"))
+    header = TYPICAL_HEADER.format(models=os.path.join(pdk, "models"), temp=corner.temp, vdd=corner.vdd)
     blocks = "".join(f".include {cells}/{name}.spice\n" for name in BLOCKS if not (core and name in DRAWN))
     if core:
         # the extracted core is one flat subcircuit in place of the schematic's three levels
@@ -251,10 +292,10 @@ def run_side_by_side(folders, workers, read=None):
         return {key: future.result() for key, future in futures.items()}
 
 
-def prepare_gain(tag, dbm, tstop, cells, core, fresh):
+def prepare_gain(tag, dbm, tstop, cells, core, fresh, corner=TYPICAL):
     """The in-band gain run's folder, with the earlier result if it ran the same inputs."""
-    folder = os.path.join(RECORDS, "gain", tag)
-    write_typical(folder, {**GAIN_TONE, "dbm1": dbm, "tstop": tstop}, cells, core)
+    folder = os.path.join(RECORDS, "gain", tag if corner.name == "tt" else f"{tag}-{corner.name}")
+    write_typical(folder, {**GAIN_TONE, "dbm1": dbm, "tstop": tstop}, cells, core, corner)
     if fresh:
         return folder, None
     try:
@@ -481,8 +522,8 @@ def parse_models(words):
     return models
 
 
-def run_folder(base, seed, code_i, code_q, bench="iip2"):
-    return os.path.join(base, "spec", bench, f"tt_sample_{seed}", f"codes_{code_i}_{code_q}")
+def run_folder(base, seed, code_i, code_q, bench="iip2", corner="tt"):
+    return os.path.join(base, "spec", bench, f"{corner}_sample_{seed}", f"codes_{code_i}_{code_q}")
 
 
 def signoff_sim(args, log):
@@ -492,14 +533,16 @@ def signoff_sim(args, log):
         raise TwoToneError(f"signoff sim {' '.join(args)} exited with {done.returncode}, see {log}")
 
 
-def mismatch_draws(base, jobs, seeds):
-    """The mismatch bench's operating-point figures per seed, from signoff/tarmix.toml."""
+def mismatch_draws(base, jobs, seeds, corner="tt"):
+    """The mismatch bench's operating-point figures per seed at the corner, from signoff/tarmix.toml at tt and
+    from the records configuration, which includes it, at the records' own corners."""
     out = os.path.join(base, "mismatch")
-    signoff_sim(["signoff/tarmix.toml", "mismatch", "--corner", "tt", "-j", str(jobs), "--out", out],
+    config = "signoff/tarmix.toml" if corner == "tt" else CONFIG
+    signoff_sim([config, "mismatch", "--corner", corner, "-j", str(jobs), "--out", out],
                 os.path.join(base, "mismatch.log"))
     draws = {}
     for seed in seeds:
-        folder = os.path.join(out, "spec", "mismatch", f"tt_sample_{seed}")
+        folder = os.path.join(out, "spec", "mismatch", f"{corner}_sample_{seed}")
         try:
             with open(os.path.join(folder, "run.log")) as log:
                 text = log.read()
@@ -523,9 +566,11 @@ def draw_check(run, draw, code_i, code_q):
             for name, bench in pairs.items()}
 
 
-def iip2_section(tag, revision, tstop, gain_dbm, gain, runs, results, folders, draws, models):
+def iip2_section(tag, revision, tstop, gain_dbm, gain, runs, results, folders, draws, models, corner=TYPICAL):
     heading = f"{tag}, runs {' '.join(f'{s}:{i}:{q}' for s, i, q in runs)}"
-    lines, gains = section_head(heading, "iip2", revision, "typical corner with the sign-off's mismatch at each"
+    if corner.name != "tt":
+        heading += f", {corner.name}"
+    lines, gains = section_head(heading, "iip2", revision, f"{corner.text()} with the sign-off's mismatch at each"
                                 f" seed, tones 190 and 195 MHz below the LO at {IIP2_DBM} dBm each", tstop, gain,
                                 gain_dbm)
     lines += ["| seed | code I | code Q | IM2 at I (uV) | IM2 at Q (uV) | IIP2 I (dBm) | IIP2 Q (dBm)"
@@ -667,21 +712,26 @@ def iip2(args):
     revision = git_revision()
     base = os.path.join(RECORDS, "iip2", args.tag)
     os.makedirs(base, exist_ok=True)
-    gain_folder, earlier = prepare_gain(args.tag, args.gain_dbm, args.tstop, args.cells, core, fresh=False)
+    corner = record_corner(args.corner)
+    gain_folder, earlier = prepare_gain(args.tag, args.gain_dbm, args.tstop, args.cells, core, fresh=False,
+                                        corner=corner)
     if earlier is None:
         gain = (gain_folder, run_all({"gain": gain_folder}, args.jobs)["gain"], False)
     else:
         gain = (gain_folder, earlier, True)
-    draws = mismatch_draws(base, args.jobs, sorted({run[0] for run in runs}))
+    if corner.name != "tt":
+        base = os.path.join(base, corner.name)
+        os.makedirs(base, exist_ok=True)
+    draws = mismatch_draws(base, args.jobs, sorted({run[0] for run in runs}), corner.name)
     out = os.path.join(base, "signoff")
     samples = max(2, max(run[0] for run in runs))
     try:
-        signoff_sim([CONFIG, "iip2", "--corner", "tt", "--samples", str(samples), "-j", str(args.jobs),
+        signoff_sim([CONFIG, "iip2", "--corner", corner.name, "--samples", str(samples), "-j", str(args.jobs),
                      "--out", out, "-D", "runs=" + ",".join(f"{s}:{i}:{q}" for s, i, q in runs),
                      "-D", f"tstop={args.tstop}"], os.path.join(base, "signoff.log"))
     except TwoToneError as error:
         print(error, file=sys.stderr)
-    folders = {run: run_folder(out, *run) for run in runs}
+    folders = {run: run_folder(out, *run, corner=corner.name) for run in runs}
     results = {}
     for run, folder in folders.items():
         try:
@@ -690,7 +740,7 @@ def iip2(args):
         except TwoToneError as error:
             results[run] = str(error)
     text, _, failed = iip2_section(args.tag, revision, args.tstop, args.gain_dbm, gain, runs, results, folders,
-                                   draws, models)
+                                   draws, models, corner)
     append(args.record, text)
     return 1 if failed else 0
 
@@ -713,6 +763,8 @@ def main(argv=None):
         else:
             command.add_argument("--runs", required=True, help="SEED:CODE_I:CODE_Q words")
             command.add_argument("--model-iip2", action="append", help="SEED:CODE_I:CODE_Q=DBM, once per run")
+            command.add_argument("--corner", default="tt", help="tt, or a corner of the records configuration"
+                                 " at the typical process")
     command = commands.add_parser("sample")
     command.add_argument("--runs", required=True)
     command.add_argument("--tstop", default=TSTOP)

@@ -353,3 +353,33 @@ def test_gain_run_is_reused_only_with_the_same_inputs(tmp_path, monkeypatch):
     assert prepare(fresh=False)[1].last[1] == complex(0.3, 4.0)
     (cells / "tia.spice").write_text("* tia, changed\n")
     assert prepare(fresh=False)[1] is None
+
+
+def test_record_corner_reads_the_cold_corner_and_tt():
+    assert (two_tone.TYPICAL.temp, two_tone.TYPICAL.vdd) == (27, 1.2)
+    cold = two_tone.record_corner("tt_m30c_1v08")
+    assert (cold.name, cold.temp, cold.vdd) == ("tt_m30c_1v08", -30.0, 1.08)
+    assert "-30 C, 1.08 V" in cold.text()
+
+
+def test_record_corner_refuses_an_unknown_name_or_another_process(tmp_path):
+    config = tmp_path / "records.toml"
+    config.write_text('[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.08\ntemp = -30\n'
+                      '[[corner]]\nname = "tt_wcs"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\nres = "wcs"\n'
+                      '[[corner]]\nname = "tt_bare"\nprocess = "tt"\n')
+    for name in ("hot_nowhere", "ss_cold", "tt_wcs", "tt_bare"):
+        with pytest.raises(two_tone.TwoToneError):
+            two_tone.record_corner(name, str(config))
+    config.write_text("[[corner\n")
+    with pytest.raises(two_tone.TwoToneError):
+        two_tone.record_corner("tt_bare", str(config))
+
+
+def test_write_typical_sets_the_corners_temperature_and_supply(tmp_path, monkeypatch):
+    core = tmp_path / "core.pex.spice"
+    core.write_text("* core\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    cold = two_tone.RecordCorner("tt_m30c_1v08", -30, 1.08)
+    two_tone.write_typical(str(tmp_path / "run"), {"off1": "5meg", "tone2": 0}, "/cells", str(core), cold)
+    deck = (tmp_path / "run" / "run.sp").read_text()
+    assert ".temp -30\n" in deck and ".param vdd=1.08\n" in deck and ".temp 27" not in deck
