@@ -3,7 +3,7 @@ FLOW_GDS := build/flow/results/ihp-sg13g2/trim_search/base/6_final.gds
 RECEIVER_BENCHES := gain dcop s11 noise tia_loop buffer_loop startup tia_restart
 DESIGN_BENCHES := lnta_block
 
-.PHONY: all typical test pytest signoff trim_coupling iip3 iip2 blocker_step drift frozen decompose crossed crossed_record plots gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
+.PHONY: all typical test pytest signoff trim_coupling iip3 iip2 blocker_step model_zeros drift frozen decompose crossed crossed_record plots gds layout layout_plot flow flow_plot $(RECEIVER_BENCHES) $(DESIGN_BENCHES)
 
 all: typical
 
@@ -43,6 +43,12 @@ blocker_step: layout
 	$(if $(strip $(BLOCKER_SEEDS)),,$(error BLOCKER_SEEDS names no seed, e.g. BLOCKER_SEEDS="1 2 4"))
 	python3 -m tarmix.blocker_step record --tag $(RECORD_TAG) --core build/layout/core.pex.spice --corner $(RECORD_CORNER) \
 		--seeds "$(BLOCKER_SEEDS)" --model-zeros "$(MODEL_ZEROS)" --record doc/blocker_step_record.md
+
+# the model's zeros at seeds and a corner, beside the blocker step's on transistors
+ZERO_SEEDS ?= 1 2 3 4
+model_zeros: layout
+	python3 -m tarmix.blocker_step zeros --tag $(RECORD_TAG) --seeds "$(ZERO_SEEDS)" --corner $(RECORD_CORNER) \
+		--record doc/blocker_step_record.md
 
 # each process's trimmed code held at the four temperature and supply extremes for ten seeds, on the model
 DRIFT_SEEDS ?= 1 2 3 4 5 6 7 8 9 10

@@ -34,6 +34,41 @@ different size and sign: a threshold moves the switching instants and a
 current factor does not. A fit whose residual exceeds 1% of the curve's
 largest conductance anywhere is refused, since the two numbers would then
 not describe the switch.
+
+Each switch also carries its channel's charge. With r the switch's RF
+terminal and b its baseband terminal, v_r and v_b their voltages from the
+common mode v0, the charge at r is, to second order,
+
+    Q_r(vg, v_r, v_b) = Q_0(vg) + F_1(vg) v_r + F_2(vg) v_b
+                        + F_11(vg) v_r^2 / 2 + F_12(vg) v_r v_b + F_22(vg) v_b^2 / 2
+    Q_b(vg, v_r, v_b) = Q_r(vg, v_b, v_r)
+
+(the channel is symmetric, so the two terminals swap roles), with F_1 =
+c_rr and F_2 = -c_rb the kit model's intrinsic capacitances of switch i1
+at v_r = v_b = 0, and F_11, F_12, F_22 their slopes with v_r (F_22 from
+-c_br), all from one sweep of i1's gate and RF terminal on the receiver.
+Switch k is i1 with its charge scaled by a charge factor c_k at its
+threshold t_k,
+
+    Q_k(vg, ...) = (1 + c_k) Q_1(vg - t_k, ...)
+
+with c_k fitted by least squares to the switch's intrinsic gate capacitance
+over 1.0 to 1.7 V, t_k held at the conductance's fit. A length draw moves
+c_k against b_k: a shorter switch has less charge and more conductance. The
+AC runs already hold each switch's capacitances at the static gate vg_s
+(the DAC's output with the LO static), so the harmonic balance adds at
+each terminal the current
+
+    i_r = d/dt [Q_r(vg(t), v_r, v_b) - Q_0(vg(t)) - F_1(vg_s) v_r - F_2(vg_s) v_b]
+
+and the same at b: the charge's change with the LO and its second-order
+part. Q_0, the charge that the gate's own swing moves with no signal, is
+left out, as the model solves only the signal about the static op.
+
+The gate of each switch is not a stiff source either: the AC runs read each
+gate node's voltage, which the signal reaches through the static network
+(the switches' capacitances, Cc and the LO driver), and each switch's
+channel current is taken at its LO waveform plus that voltage.
 """
 
 import os
@@ -42,7 +77,7 @@ import re
 import numpy as np
 from scipy.interpolate import CubicSpline, RectBivariateSpline
 
-from tarmix import spice
+from tarmix import frozen, spice
 from tarmix.im2 import LinearIm2
 
 F_LO = 2.14e9
@@ -57,7 +92,9 @@ PORTS = ("rf_p", "rf_n", "bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n")
 INJECTIONS = ("lna", "i_d1_p", "i_d1_n", "i_o2_p", "i_o2_n", "q_d1_p", "q_d1_n", "q_o2_p", "q_o2_n")
 OBSERVED = ("lna_vgs", "lna_vdr", "out_i", "out_q",
             "v(xtop.xtia_i.d1_p)", "v(xtop.xtia_i.d1_n)", "v(xtop.xtia_i.o2_p)", "v(xtop.xtia_i.o2_n)",
-            "v(xtop.xtia_q.d1_p)", "v(xtop.xtia_q.d1_n)", "v(xtop.xtia_q.o2_p)", "v(xtop.xtia_q.o2_n)")
+            "v(xtop.xtia_q.d1_p)", "v(xtop.xtia_q.d1_n)", "v(xtop.xtia_q.o2_p)", "v(xtop.xtia_q.o2_n)",
+            "v(xtop.xcore.gate_i1)", "v(xtop.xcore.gate_i2)", "v(xtop.xcore.gate_i3)", "v(xtop.xcore.gate_i4)",
+            "v(xtop.xcore.gate_q1)", "v(xtop.xcore.gate_q2)", "v(xtop.xcore.gate_q3)", "v(xtop.xcore.gate_q4)")
 # switch: rf port, baseband port, dac half (p feeds s1 and s4)
 SWITCHES = {
     "i1": ("rf_p", "bb_i_p", "ip"), "i2": ("rf_n", "bb_i_n", "in"),
@@ -77,6 +114,13 @@ FIT_LIMIT = 0.01
 FIT_EDGE = 1e-3
 # how far a chosen point may lie beyond the reference curve once the fit has settled, a quarter of the sweep's step
 FIT_REACH = 5e-3
+# the charge sweep of switch i1: its gate (V) and its RF terminal about the common mode (V), and the gates of
+# every switch's intrinsic gate capacitance, the charge factor's fit window
+CHARGE_GATES = (0.1, 1.7, 0.05)
+CHARGE_SPAN = (0.15, 0.05)
+CHARGE_FIT_GATES = (1.0, 1.7, 0.05)
+# the channel's two terminals must agree on their own capacitance where the two lie at the same voltage
+CHARGE_SYMMETRY = 0.02
 
 
 class ModelError(RuntimeError):
@@ -134,6 +178,7 @@ class BlockRuns:
         params.update({name: self.op[name] for name in self.OP_NAMES if name.startswith("v_")})
         params.update({"v_chan": self.op["vcm"], "ac_points": TOP_BIN + 1, "ac_top": TOP_BIN * F_GRID, "flo": F_LO})
         decks = tuple(deck for deck in self.DECKS if distortion or deck not in self.DEVICES)
+        self.write_charge_sweeps(params["v_chan"])
         for deck in decks:
             spice.run(f"benches/model/{deck}.sp", self.folder, self.corner, params, name=deck)
         self.decks = decks
@@ -152,6 +197,13 @@ class BlockRuns:
             raise ModelError(f"no block runs in {folder}: {error}") from None
         runs.decks = tuple(deck for deck in cls.DECKS if os.path.exists(runs.path(f"{deck}.log")))
         return runs
+
+    def write_charge_sweeps(self, v_chan):
+        """The switch deck's second control block, beside it: the switches' intrinsic capacitances."""
+        with open(self.corner.netlist) as source:
+            terminals = switch_terminals(source.read())
+        with open(self.path("switch_charge.spice"), "w") as out:
+            out.write(charge_control(terminals, v_chan))
 
     def dac_logs(self):
         """Names of the DAC runs' logs in the folder, in the order they were made (dac_0.log, dac_1.log, ...)."""
@@ -187,6 +239,165 @@ class BlockRuns:
 
     def path(self, name):
         return os.path.join(self.folder, name)
+
+
+# the switches' charge sweeps
+
+def switch_terminals(netlist_text):
+    """Each switch's device in the receiver: its probe prefix and the device terminal (d or s) on the RF side.
+
+    The extracted core names a switch by its gate net, gate_i1 to gate_q4;
+    the schematic core holds s1 to s4 in mixers xmix_i and xmix_q.
+    """
+    try:
+        devices, _ = frozen.walk(frozen.receiver(netlist_text))
+    except frozen.FrozenError as error:
+        raise ModelError(f"the switches cannot be found in the netlist: {error}") from None
+    found = {}
+    for device in devices:
+        if device.kind != "mos" or not device.is_switch():
+            continue
+        gate = re.fullmatch(r"gate_([iq][1-4])", device.nodes[1])
+        mixer = re.search(r"\.xmix_([iq])\.xs([1-4])$", device.path)
+        if gate:
+            name = gate[1]
+        elif mixer:
+            name = mixer[1] + mixer[2]
+        else:
+            raise ModelError(f"{device.path} is a switch that names no gate_i1 to gate_q4 and lies in no mixer")
+        drain, source = device.nodes[0], device.nodes[2]
+        if drain.startswith("rf_") == source.startswith("rf_"):
+            raise ModelError(f"switch {name} ({device.path}) has not exactly one terminal on an RF net")
+        if name in found:
+            raise ModelError(f"switch {name} is found twice in the netlist")
+        found[name] = (f"@n.{device.path}.n{device.cell}", "d" if drain.startswith("rf_") else "s")
+    missing = sorted(set(SWITCHES) - set(found))
+    if missing:
+        raise ModelError(f"the netlist holds no switch {missing[0]}")
+    return found
+
+
+def charge_control(terminals, v_chan):
+    """The control block that sweeps switch i1's capacitances against its gate and RF terminal, and every
+    switch's intrinsic gate capacitance against its gate; the switch deck's sources are named vf_*."""
+    other = {"d": "s", "s": "d"}
+    low, high, step = CHARGE_GATES
+    span, span_step = CHARGE_SPAN
+    fit_low, fit_high, fit_step = CHARGE_FIT_GATES
+    lines = ["* written by tarmix/model.py: the switches' intrinsic capacitances, from the kit model's operating-point"
+             " outputs", ".control", "set wr_singlescale", "set wr_vecnames"]
+    ports = ("rf_p", "rf_n", "bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n")
+    lines += [f"alter vf_{port} = {v_chan!r}" for port in ports] + [f"alter vf_{name} = 0" for name in SWITCHES]
+    probe, rf = terminals["i1"]
+    bb = other[rf]
+    rf_port = SWITCHES["i1"][0]
+
+    def cap(a, b):
+        return f"{probe}[c{a}{b}]"
+
+    lines += [f"save v(xtop.{rf_port}) {cap(rf, rf)} {cap(rf, bb)} {cap(bb, rf)} {cap(bb, bb)}",
+              f"dc vf_i1 {low:g} {high:g} {step:g} vf_{rf_port} {v_chan - span!r} {v_chan + span!r} {span_step:g}",
+              f"let c_rr = {cap(rf, rf)}", f"let c_rb = {cap(rf, bb)}", f"let c_br = {cap(bb, rf)}",
+              f"let c_bb = {cap(bb, bb)}", f"let v_rf = v(xtop.{rf_port})",
+              "wrdata charge_table.txt c_rr c_rb c_br c_bb v_rf"]
+    for name in SWITCHES:
+        probe, _ = terminals[name]
+        lines += [f"save {probe}[cgg]", f"dc vf_{name} {fit_low:g} {fit_high:g} {fit_step:g}",
+                  f"let cgg = {probe}[cgg]", f"wrdata charge_{name}.txt cgg", f"alter vf_{name} = 0"]
+    return "\n".join(lines + [".endc", ""])
+
+
+class SwitchCharge:
+    """Second-order charge of switch i1's RF terminal about the common mode, as coefficients against its gate.
+
+    From the sweep of its gate and RF terminal with the baseband terminal at
+    the common mode: F_1 = c_rr and F_2 = -c_rb at the common mode, and
+    F_11 = d c_rr / d v_r, F_12 = -d c_rb / d v_r and F_22 = -d c_br / d v_r
+    there (the last through the channel's symmetry). Q_0 is left out: it
+    carries no signal.
+    """
+
+    NAMES = ("f1", "f2", "f11", "f12", "f22")
+
+    def __init__(self, gates, v_rf, c_rr, c_rb, c_br, c_bb, v0):
+        columns = [np.asarray(column, float) for column in (gates, v_rf, c_rr, c_rb, c_br, c_bb)]
+        if len({column.shape for column in columns}) != 1 or columns[0].ndim != 1:
+            raise ModelError("the charge sweep's columns differ in length")
+        if not all(np.all(np.isfinite(column)) for column in columns):
+            raise ModelError("the charge sweep holds a value that is not finite")
+        gates, v_rf = columns[0], columns[1]
+        xs, ys = np.unique(gates), np.unique(v_rf)
+        if len(xs) < 4 or len(ys) < 4 or len(xs) * len(ys) != len(gates):
+            raise ModelError("the charge sweep does not fill its grid of gates and RF voltages")
+        if not ys[0] < v0 < ys[-1]:
+            raise ModelError("the charge sweep does not reach across the common mode")
+        order = np.lexsort((v_rf, gates))
+
+        def surface(column):
+            return RectBivariateSpline(xs, ys, column[order].reshape(len(xs), len(ys)), kx=3, ky=3)
+
+        rr, rb, br, bb = (surface(column) for column in columns[2:])
+        scale = np.max(np.abs(rr.ev(xs, v0)))
+        if scale <= 0:
+            raise ModelError("switch i1's capacitance is zero at every gate")
+        # the two terminals' own capacitances at the common mode, one the other's mirror
+        if np.max(np.abs(rr.ev(xs, v0) - bb.ev(xs, v0))) > CHARGE_SYMMETRY * scale:
+            raise ModelError("switch i1's two terminals differ in their own capacitance at the common mode, so its"
+                             " channel is not the symmetric one that the charge model takes")
+        self.gates = (xs[0], xs[-1])
+        self.splines = {
+            "f1": CubicSpline(xs, rr.ev(xs, v0)),
+            "f2": CubicSpline(xs, -rb.ev(xs, v0)),
+            "f11": CubicSpline(xs, rr.ev(xs, v0, dy=1)),
+            "f12": CubicSpline(xs, -rb.ev(xs, v0, dy=1)),
+            "f22": CubicSpline(xs, -br.ev(xs, v0, dy=1)),
+        }
+
+    def coefficients(self, gate):
+        gate = np.asarray(gate, float)
+        if gate.min() < self.gates[0] - FIT_EDGE or gate.max() > self.gates[1] + FIT_EDGE:
+            raise ModelError("a gate left the range of the charge sweep")
+        return {name: self.splines[name](gate) for name in self.NAMES}
+
+
+def fit_charge_factor(reference, curve, threshold):
+    """Charge factor c of a switch: curve(vg) = (1 + c) reference(vg - t) over the fit window, t held.
+
+    reference and curve are (gates, intrinsic gate capacitance) pairs. Returns
+    c and the largest misfit over the curve's largest value.
+    """
+    gates_ref, values_ref = _fit_window(*reference, "the reference switch's gate capacitance")
+    gates, values = _fit_window(*curve, "a switch's gate capacitance")
+    spline = CubicSpline(gates_ref, values_ref, extrapolate=True)
+    shifted = gates - threshold
+    inside = (shifted >= gates_ref[0] - FIT_EDGE) & (shifted <= gates_ref[-1] + FIT_EDGE)
+    if inside.sum() < FIT_POINTS:
+        raise ModelError(f"a threshold of {threshold * 1e3:.1f} mV leaves too few points in the charge fit")
+    level, target = spline(shifted[inside]), values[inside]
+    if np.max(np.abs(level)) <= 0:
+        raise ModelError("the reference switch's gate capacitance is zero throughout")
+    a = float(np.dot(level, target) / np.dot(level, level))
+    if a <= 0:
+        raise ModelError("a switch's gate capacitance does not follow the reference switch's")
+    residual = float(np.max(np.abs(a * level - target)) / np.max(np.abs(target)))
+    if residual > FIT_LIMIT:
+        raise ModelError(f"a switch's gate capacitance departs {100 * residual:.2f}% from its fit, more than"
+                         f" {100 * FIT_LIMIT:g}%")
+    return a - 1.0, residual
+
+
+def charge_residual(coefficients, static, v_r, v_b):
+    """Each terminal's charge less the part that the linear network holds, (at r, at b), in coulombs.
+
+    coefficients are the F terms at the switch's gate over time, already
+    scaled by its charge factor; static holds F_1 and F_2 at the static gate.
+    """
+    c = coefficients
+    d1, d2 = c["f1"] - static["f1"], c["f2"] - static["f2"]
+    cross = c["f12"] * v_r * v_b
+    at_r = d1 * v_r + d2 * v_b + 0.5 * c["f11"] * v_r ** 2 + cross + 0.5 * c["f22"] * v_b ** 2
+    at_b = d1 * v_b + d2 * v_r + 0.5 * c["f11"] * v_b ** 2 + cross + 0.5 * c["f22"] * v_r ** 2
+    return at_r, at_b
 
 
 # nonlinear devices
@@ -399,6 +610,20 @@ class Receiver:
             self.fit_error = max(self.fit_error, residual)
             self.switches[name] = Switch(table, self.vcm, b, t)
 
+        # the channel's charge: switch i1 in full, every switch's charge factor at its threshold
+        names = ["v-sweep", "v_rf", "c_rr", "c_rb", "c_br", "c_bb"]
+        sweep = spice.table(self.runs.path("charge_table.txt"), names)
+        self.charge = SwitchCharge(*(sweep[name] for name in names), self.vcm)
+        gate_caps = {}
+        for name in SWITCHES:
+            curve = spice.table(self.runs.path(f"charge_{name}.txt"), ["v-sweep", "cgg"])
+            gate_caps[name] = (curve["v-sweep"], curve["cgg"])
+        self.charge_factor, self.charge_fit_error = {}, 0.0
+        for name in SWITCHES:
+            factor, residual = fit_charge_factor(gate_caps["i1"], gate_caps[name], self.mismatch[name][1])
+            self.charge_factor[name] = factor
+            self.charge_fit_error = max(self.charge_fit_error, residual)
+
         # the split into terminal currents, checked with the source 0.1 V up
         check = spice.table(self.runs.path("switch_check.txt"), ["v-sweep", "v_drain", "v_source", "i_sw"])
         on = check["v-sweep"] > 0.9
@@ -467,7 +692,7 @@ class Receiver:
     def prepare(self, code_i, code_q):
         """Factor the LPTV network for a pair of trim codes."""
         if self.runs.corner.header:
-            self.runs.add_codes((code_i, code_q))
+            self.runs.add_codes((code_i, code_q, 16))
         sidebands = np.arange(-SIDEBANDS, SIDEBANDS + 1)
         bases = np.arange(-(LO_BINS // 2), LO_BINS // 2)
         self.bins = bases[:, None] + LO_BINS * sidebands[None, :]
@@ -498,6 +723,15 @@ class Receiver:
         # time grid of one 200 ns period
         self.time = np.arange(N_TIME) / (N_TIME * F_GRID)
         self.gate_time = {name: self.vg_shape(name, code_i, code_q, self.time) for name in SWITCHES}
+        self.charge_time, self.charge_static = {}, {}
+        for name, (_, _, half) in SWITCHES.items():
+            factor, threshold = 1.0 + self.charge_factor[name], self.mismatch[name][1]
+            over_time = self.charge.coefficients(self.gate_time[name] - threshold)
+            self.charge_time[name] = {key: factor * value for key, value in over_time.items()}
+            # the AC runs' static gate: the DAC's output at their codes, 16 and 16
+            static = self.charge.coefficients(np.array([self.runs.dac[half][16] - threshold]))
+            self.charge_static[name] = {key: factor * float(static[key][0]) for key in ("f1", "f2")}
+        self.omega = 2j * np.pi * F_GRID * self.bins
         lo_harmonics = {q: np.exp(2j * np.pi * q * F_LO * self.time) for q in harmonics["i1"]}
         self.g_time = {name: np.real(sum(c * lo_harmonics[q] for q, c in coef.items())) for name, coef in harmonics.items()}
 
@@ -529,6 +763,7 @@ class Receiver:
                 emf[tuple(hit[0])] += value
         injections = np.zeros((len(INJECTIONS), N_TIME))
         switch_residual = {name: np.zeros(N_TIME) for name in SWITCHES}
+        charge = {}
         previous = None
         for _ in range(iterations):
             inj_bins = self._to_bins(injections)
@@ -540,6 +775,11 @@ class Receiver:
                 r = self._to_bins(switch_residual[name][None])[0]
                 rhs[..., PORTS.index(rf)] -= r
                 rhs[..., PORTS.index(bb)] += r
+            for name, (at_r, at_b) in charge.items():
+                rf, bb, _ = SWITCHES[name]
+                flows = self._to_bins(np.stack([at_r, at_b])) * self.omega
+                rhs[..., PORTS.index(rf)] -= flows[0]
+                rhs[..., PORTS.index(bb)] -= flows[1]
             vector = np.transpose(rhs, (0, 2, 1)).reshape(nb, 6 * nk)
             ports = np.einsum("bij,bj->bi", self.inverse, vector).reshape(nb, 6, nk)
             ports = np.transpose(ports, (0, 2, 1))
@@ -556,20 +796,23 @@ class Receiver:
             previous = outputs
             v_time = self._to_time(np.transpose(ports, (2, 0, 1)))
             o_time = self._to_time(np.transpose(observed, (2, 0, 1)))
-            injections, switch_residual = self._residuals(v_time, o_time, groups)
+            injections, switch_residual, charge = self._residuals(v_time, o_time, groups)
         raise ModelError("harmonic balance did not settle")
 
     def _residuals(self, v_time, o_time, groups):
         injections = np.zeros((len(INJECTIONS), N_TIME))
         switch_residual = {name: np.zeros(N_TIME) for name in SWITCHES}
+        charge = {}
         port = {name: v_time[i] for i, name in enumerate(PORTS)}
         obs = {name: o_time[i] for i, name in enumerate(OBSERVED)}
         if "lnta" in groups:
             injections[0] = self.lnta(obs["lna_vgs"], obs["lna_vdr"])
         if "switches" in groups:
             for name, (rf, bb, _) in SWITCHES.items():
-                full = self.switches[name].current(self.gate_time[name], self.vcm + port[rf], self.vcm + port[bb])
+                gate = self.gate_time[name] + obs[f"v(xtop.xcore.gate_{name})"]
+                full = self.switches[name].current(gate, self.vcm + port[rf], self.vcm + port[bb])
                 switch_residual[name] = full - self.g_time[name] * (port[rf] - port[bb])
+                charge[name] = charge_residual(self.charge_time[name], self.charge_static[name], port[rf], port[bb])
         for tia in "iq":
             for side in "pn":
                 if "tia_pairs" in groups:
@@ -578,7 +821,7 @@ class Receiver:
                 if "tia_outputs" in groups:
                     injections[INJECTIONS.index(f"{tia}_o2_{side}")] = self.outputs[f"{tia}_{side}"](
                         obs[f"v(xtop.xtia_{tia}.o2_{side})"], obs[f"v(xtop.xtia_{tia}.d1_{side})"])
-        return injections, switch_residual
+        return injections, switch_residual, charge
 
     def output_at(self, outputs, m):
         """Complex amplitude of the e^{+j} part of each output at signed bin m."""

@@ -256,3 +256,29 @@ def test_section_with_a_failed_search(tmp_path, monkeypatch):
     monkeypatch.setattr(blocker_step, "searched_codes", fail)
     text, failed = section_case(tmp_path)
     assert failed and "search failed: Icarus or cocotb failed" in text
+
+
+def test_model_zero_log_is_read_and_a_missing_or_garbled_one_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("zero_i_code = 9.3175\nzero_q_code = 18.1702\nown_i_uv_per_code = 30.7\n"
+                   "own_q_uv_per_code = 32.0\n")
+    found = blocker_step.read_zero(str(log))
+    assert (found["zero_i_code"], found["zero_q_code"]) == (9.3175, 18.1702)
+    with pytest.raises(TwoToneError):
+        blocker_step.read_zero(str(tmp_path / "none.log"))
+    log.write_text("zero_i_code = 9.3175\nzero_q_code = nine\nown_i_uv_per_code = 30.7\nown_q_uv_per_code = 32.0\n")
+    with pytest.raises(TwoToneError):
+        blocker_step.read_zero(str(log))
+
+
+def test_zero_section_lists_a_failed_seed():
+    corner = two_tone.RecordCorner("tt_m30c_1v08", -30, 1.08)
+    found = {4: {"zero_i_code": 6.861, "zero_q_code": 17.2, "own_i_uv_per_code": 28.0, "own_q_uv_per_code": 29.5},
+             3: "no model_zero log"}
+    text, failed = blocker_step.zero_section("tag", "abc1234", corner, [4, 3], found)
+    assert failed
+    assert "| 4 | 6.86 | 17.20 | +28.000, +29.500 |" in text
+    assert "| 3 | failed: no model_zero log | | |" in text
+    assert "-30 C, 1.08 V" in text
+    _, failed = blocker_step.zero_section("tag", "abc1234", two_tone.TYPICAL, [4], {4: found[4]})
+    assert not failed

@@ -248,3 +248,121 @@ def test_fit_settles_with_a_threshold_at_zero():
     assert abs(t) < 2e-5
     assert b == pytest.approx(-0.00185, abs=1e-4)
     assert residual < 0.001
+
+
+# the switches' charge
+
+def charge_grid(c_rr, c_rb, c_br, c_bb, v0=0.4):
+    """A sweep of gates 0.1 to 1.7 V and RF voltages v0 +- 0.15 V, capacitances given as functions of both."""
+    gates, v_rf = np.meshgrid(np.arange(0.1, 1.7001, 0.05), v0 + np.arange(-0.15, 0.1501, 0.05), indexing="ij")
+    gates, v_rf = gates.ravel(), v_rf.ravel()
+    return gates, v_rf, c_rr(gates, v_rf), c_rb(gates, v_rf), c_br(gates, v_rf), c_bb(gates, v_rf)
+
+
+def test_charge_coefficients_known_answer():
+    # c_rr = 10 fF (1 + vg) (1 + 2 x), c_rb = -4 fF vg (1 - 3 x), c_br = -4 fF vg (1 + 5 x), x = v_rf - v0
+    femto = 1e-15
+    sweep = charge_grid(lambda g, v: 10 * femto * (1 + g) * (1 + 2 * (v - 0.4)),
+                        lambda g, v: -4 * femto * g * (1 - 3 * (v - 0.4)),
+                        lambda g, v: -4 * femto * g * (1 + 5 * (v - 0.4)),
+                        lambda g, v: 10 * femto * (1 + g) + 0 * v)
+    charge = model.SwitchCharge(*sweep, 0.4)
+    found = charge.coefficients(np.array([0.5, 1.2]))
+    assert found["f1"] == pytest.approx([15 * femto, 22 * femto], rel=1e-6)
+    assert found["f2"] == pytest.approx([2 * femto, 4.8 * femto], rel=1e-6)
+    assert found["f11"] == pytest.approx([30 * femto, 44 * femto], rel=1e-6)
+    assert found["f12"] == pytest.approx([-6 * femto, -14.4 * femto], rel=1e-6)
+    assert found["f22"] == pytest.approx([10 * femto, 24 * femto], rel=1e-6)
+    with pytest.raises(model.ModelError):
+        charge.coefficients(np.array([1.8]))
+
+
+def test_charge_sweep_refuses_an_asymmetric_channel_and_a_garbled_grid():
+    femto = 1e-15
+    flat = lambda g, v: femto * (1 + g) + 0 * v
+    sweep = charge_grid(flat, flat, flat, lambda g, v: 1.1 * femto * (1 + g) + 0 * v)
+    with pytest.raises(model.ModelError):
+        model.SwitchCharge(*sweep, 0.4)
+    sweep = list(charge_grid(flat, flat, flat, flat))
+    with pytest.raises(model.ModelError):
+        model.SwitchCharge(*(column[:-1] for column in sweep), 0.4)
+    sweep[2] = sweep[2].copy()
+    sweep[2][3] = np.nan
+    with pytest.raises(model.ModelError):
+        model.SwitchCharge(*sweep, 0.4)
+    with pytest.raises(model.ModelError):
+        model.SwitchCharge(*charge_grid(flat, flat, flat, flat), 0.9)
+
+
+def test_charge_residual_known_answer_and_terminal_swap():
+    c = {"f1": np.array([3.0]), "f2": np.array([1.0]), "f11": np.array([4.0]), "f12": np.array([2.0]),
+         "f22": np.array([6.0])}
+    static = {"f1": 1.0, "f2": 0.5}
+    at_r, at_b = model.charge_residual(c, static, np.array([0.1]), np.array([-0.2]))
+    # r: 2 (0.1) + 0.5 (-0.2) + 2 (0.01) + 2 (-0.02) + 3 (0.04) = 0.2
+    assert at_r == pytest.approx([0.2])
+    # b: 2 (-0.2) + 0.5 (0.1) + 2 (0.04) + 2 (-0.02) + 3 (0.01) = -0.28
+    assert at_b == pytest.approx([-0.28])
+    swapped_b, swapped_r = model.charge_residual(c, static, np.array([-0.2]), np.array([0.1]))
+    assert (float(swapped_r[0]), float(swapped_b[0])) == pytest.approx((0.2, -0.28))
+
+
+@pytest.mark.parametrize("c, t", [(0.1, 0.0), (-0.17, 0.012), (0.05, -0.008)])
+def test_charge_factor_recovers_its_scale(c, t):
+    gates = np.arange(1.0, 1.7001, 0.05)
+    wide = np.arange(0.9, 1.8001, 0.05)
+    cap = lambda g: 1e-14 * (1.0 + np.tanh(4 * (g - 0.9)))
+    factor, residual = model.fit_charge_factor((wide, cap(wide)), (gates, (1 + c) * cap(gates - t)), t)
+    assert factor == pytest.approx(c, abs=1e-4)
+    assert residual < 1e-4
+
+
+def test_charge_factor_refuses_a_misfit_and_a_short_curve():
+    gates = np.arange(1.0, 1.7001, 0.05)
+    cap = lambda g: 1e-14 * (1.0 + np.tanh(4 * (g - 0.9)))
+    bent = cap(gates) * (1 + 0.1 * (gates - 1.35))
+    with pytest.raises(model.ModelError):
+        model.fit_charge_factor((gates, cap(gates)), (gates, bent), 0.0)
+    with pytest.raises(model.ModelError):
+        model.fit_charge_factor((gates, cap(gates)), (gates[:5], cap(gates[:5])), 0.0)
+    with pytest.raises(model.ModelError):
+        model.fit_charge_factor((gates, cap(gates)), (gates, -cap(gates)), 0.0)
+
+
+EXTRACTED = "\n".join(
+    [".subckt core rf_p rf_n bb_i_p bb_i_n bb_q_p bb_q_n vss"]
+    + [f"X{k} {bb} gate_{name} {rf} vss sg13_lv_nmos w=4e-05 l=1.3e-07 ng=20"
+       for k, (name, (rf, bb, _)) in enumerate(model.SWITCHES.items())]
+    + ["X99 gate_i1 vss vss vss sg13_lv_nmos w=1e-06 l=1.3e-07", ".ends core"])
+TOP = ".subckt tarmix rf_p rf_n bb_i_p bb_i_n bb_q_p bb_q_n vss\nxcore rf_p rf_n bb_i_p bb_i_n bb_q_p bb_q_n vss core\n.ends tarmix\n"
+
+
+def test_switch_terminals_of_the_extracted_core(monkeypatch):
+    monkeypatch.setattr(model.frozen, "receiver", lambda text: model.frozen.subcircuits(text + "\n" + TOP))
+    found = model.switch_terminals(EXTRACTED)
+    assert found["i1"] == ("@n.xtop.xcore.x0.nsg13_lv_nmos", "s")
+    assert found["q4"] == ("@n.xtop.xcore.x7.nsg13_lv_nmos", "s")
+    text = model.charge_control(found, 0.4)
+    assert "dc vf_i1 0.1 1.7 0.05 vf_rf_p 0.25 0.55 0.05" in text
+    assert "let c_rr = @n.xtop.xcore.x0.nsg13_lv_nmos[css]" in text
+    assert "let c_rb = @n.xtop.xcore.x0.nsg13_lv_nmos[csd]" in text
+    assert "let cgg = @n.xtop.xcore.x7.nsg13_lv_nmos[cgg]" in text
+    missing = EXTRACTED.replace("gate_q3", "gate_x3")
+    with pytest.raises(model.ModelError):
+        model.switch_terminals(missing)
+    twice = EXTRACTED.replace("gate_q3", "gate_q2")
+    with pytest.raises(model.ModelError):
+        model.switch_terminals(twice)
+
+
+def test_switch_terminals_of_the_schematic_core(monkeypatch):
+    mixer = ".subckt mixer rf_p rf_n bb_p bb_n g1 g2 g3 g4 vss\n" + "\n".join(
+        f"xs{k} {rf} g{k} {bb} vss sg13_lv_nmos w=40u l=0.13u ng=20"
+        for k, rf, bb in ((1, "rf_p", "bb_p"), (2, "rf_n", "bb_n"), (3, "rf_p", "bb_n"), (4, "rf_n", "bb_p"))) + "\n.ends mixer\n"
+    core = (".subckt core rf_p rf_n bb_i_p bb_i_n bb_q_p bb_q_n vss\n"
+            "xmix_i rf_p rf_n bb_i_p bb_i_n gate_i1 gate_i2 gate_i3 gate_i4 vss mixer\n"
+            "xmix_q rf_p rf_n bb_q_p bb_q_n gate_q1 gate_q2 gate_q3 gate_q4 vss mixer\n.ends core\n")
+    monkeypatch.setattr(model.frozen, "receiver", lambda text: model.frozen.subcircuits(text + "\n" + TOP))
+    found = model.switch_terminals(mixer + core)
+    assert found["i3"] == ("@n.xtop.xcore.xmix_i.xs3.nsg13_lv_nmos", "d")
+    assert "let c_rr = @n.xtop.xcore.xmix_i.xs1.nsg13_lv_nmos[cdd]" in model.charge_control(found, 0.4)

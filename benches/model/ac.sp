@@ -46,6 +46,8 @@ foreach source vsrc vp_rf_p vp_rf_n vp_bb_i_p vp_bb_i_n vp_bb_q_p vp_bb_q_n iinj
 + v(xtop.xtia_i.d1_p) v(xtop.xtia_i.d1_n) v(xtop.xtia_i.o2_p) v(xtop.xtia_i.o2_n)
 + v(xtop.xtia_q.d1_p) v(xtop.xtia_q.d1_n) v(xtop.xtia_q.o2_p) v(xtop.xtia_q.o2_n)
 + v(xtop.bb_i_p) v(xtop.bb_i_n) v(xtop.bb_q_p) v(xtop.bb_q_n)
++ v(xtop.xcore.gate_i1) v(xtop.xcore.gate_i2) v(xtop.xcore.gate_i3) v(xtop.xcore.gate_i4)
++ v(xtop.xcore.gate_q1) v(xtop.xcore.gate_q2) v(xtop.xcore.gate_q3) v(xtop.xcore.gate_q4)
   alter @{$source}[acmag] = 0
 end
 .endc

@@ -60,4 +60,8 @@ foreach gate i1 i2 i3 i4 q1 q2 q3 q4
   wrdata switch_{$gate}.txt i_rf_p i_rf_n
 end
 .endc
+
+* the switches' intrinsic capacitances, a second control block that tarmix/model.py writes beside the deck with
+* each switch's device named from the netlist
+.include switch_charge.spice
 .end
