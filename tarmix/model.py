@@ -47,14 +47,18 @@ common mode v0, the charge at r is, to second order,
 c_rr and F_2 = -c_rb the kit model's intrinsic capacitances of switch i1
 at v_r = v_b = 0, and F_11, F_12, F_22 their slopes with v_r (F_22 from
 -c_br), all from one sweep of i1's gate and RF terminal on the receiver.
-Switch k is i1 with its charge scaled by a charge factor c_k at its
-threshold t_k,
+Switch k is i1 with its charge scaled by a charge factor c_k and its gate
+shifted by a charge threshold u_k,
 
-    Q_k(vg, ...) = (1 + c_k) Q_1(vg - t_k, ...)
+    Q_k(vg, ...) = (1 + c_k) Q_1(vg - u_k, ...)
 
-with c_k fitted by least squares to the switch's intrinsic gate capacitance
-over 1.0 to 1.7 V, t_k held at the conductance's fit. A length draw moves
-c_k against b_k: a shorter switch has less charge and more conductance. The
+with c_k and u_k fitted as b_k and t_k are, to the switch's intrinsic gate
+capacitance over 1.0 to 1.7 V. The charge's threshold is not the
+conductance's: a length draw moves the conductance's fitted threshold by its
+mobility and series resistance as well, and with t_k in place of u_k the
+capacitance departed up to 1.6% from its fit at -30 C and 1.32 V. A length
+draw moves c_k against b_k: a shorter switch has less charge and more
+conductance. The
 AC runs already hold each switch's capacitances at the static gate vg_s
 (the DAC's output with the LO static), so the harmonic balance adds at
 each terminal the current
@@ -360,32 +364,6 @@ class SwitchCharge:
         return {name: self.splines[name](gate) for name in self.NAMES}
 
 
-def fit_charge_factor(reference, curve, threshold):
-    """Charge factor c of a switch: curve(vg) = (1 + c) reference(vg - t) over the fit window, t held.
-
-    reference and curve are (gates, intrinsic gate capacitance) pairs. Returns
-    c and the largest misfit over the curve's largest value.
-    """
-    gates_ref, values_ref = _fit_window(*reference, "the reference switch's gate capacitance")
-    gates, values = _fit_window(*curve, "a switch's gate capacitance")
-    spline = CubicSpline(gates_ref, values_ref, extrapolate=True)
-    shifted = gates - threshold
-    inside = (shifted >= gates_ref[0] - FIT_EDGE) & (shifted <= gates_ref[-1] + FIT_EDGE)
-    if inside.sum() < FIT_POINTS:
-        raise ModelError(f"a threshold of {threshold * 1e3:.1f} mV leaves too few points in the charge fit")
-    level, target = spline(shifted[inside]), values[inside]
-    if np.max(np.abs(level)) <= 0:
-        raise ModelError("the reference switch's gate capacitance is zero throughout")
-    a = float(np.dot(level, target) / np.dot(level, level))
-    if a <= 0:
-        raise ModelError("a switch's gate capacitance does not follow the reference switch's")
-    residual = float(np.max(np.abs(a * level - target)) / np.max(np.abs(target)))
-    if residual > FIT_LIMIT:
-        raise ModelError(f"a switch's gate capacitance departs {100 * residual:.2f}% from its fit, more than"
-                         f" {100 * FIT_LIMIT:g}%")
-    return a - 1.0, residual
-
-
 def charge_residual(coefficients, static, v_r, v_b):
     """Each terminal's charge less the part that the linear network holds, (at r, at b), in coulombs.
 
@@ -618,10 +596,11 @@ class Receiver:
         for name in SWITCHES:
             curve = spice.table(self.runs.path(f"charge_{name}.txt"), ["v-sweep", "cgg"])
             gate_caps[name] = (curve["v-sweep"], curve["cgg"])
-        self.charge_factor, self.charge_fit_error = {}, 0.0
+        # each switch's charge factor and charge threshold, the same fit as the conductance's
+        self.charge_mismatch, self.charge_fit_error = {}, 0.0
         for name in SWITCHES:
-            factor, residual = fit_charge_factor(gate_caps["i1"], gate_caps[name], self.mismatch[name][1])
-            self.charge_factor[name] = factor
+            factor, threshold, residual = fit_mismatch(gate_caps["i1"], gate_caps[name])
+            self.charge_mismatch[name] = (factor, threshold)
             self.charge_fit_error = max(self.charge_fit_error, residual)
 
         # the split into terminal currents, checked with the source 0.1 V up
@@ -725,7 +704,8 @@ class Receiver:
         self.gate_time = {name: self.vg_shape(name, code_i, code_q, self.time) for name in SWITCHES}
         self.charge_time, self.charge_static = {}, {}
         for name, (_, _, half) in SWITCHES.items():
-            factor, threshold = 1.0 + self.charge_factor[name], self.mismatch[name][1]
+            factor, threshold = self.charge_mismatch[name]
+            factor += 1.0
             over_time = self.charge.coefficients(self.gate_time[name] - threshold)
             self.charge_time[name] = {key: factor * value for key, value in over_time.items()}
             # the AC runs' static gate: the DAC's output at their codes, 16 and 16
