@@ -86,7 +86,7 @@ The drawn core has its own sign-off, `signoff/core.toml`, on the core alone from
 
 The trim DACs' cross effect on the other path's IM2 is 0.095 of their own effect at tt on the extracted core, against 0.24 on the schematic and 1.65 in the first release (`make trim_coupling`, recorded in `doc/trim_coupling.md`). The drawn core adds an IM2 of 3.6 uV per path at mid-scale, about 1.4 codes of trim.
 
-On transistors at tt with the extracted core, the tester's own measurement, the DC step of each output when a -20 dBm blocker 190 MHz below is switched on, was made at seeds 1, 2 and 4 with three code pairs each (`make blocker_step` on revision d967c31, with the blocker at 900 ns so that every run meets its drift and settling checks, recorded in `doc/blocker_step_record.md`). Each code moves its own path's step by 27.7 to 31.8 uV and the other path's by under 0.7 uV, as on the model (28.5 to 32.6 uV). The zeros of the two differ by up to 5.86 codes (seed 4, path I), so the model's searched codes are not confirmed on transistors; seven attempts at the cause are recorded in `doc/design_notes.md` and the item stands in `signoff/pending`. The seventh froze the sign-off's die of seed 4 into a netlist (`make frozen`, which reproduces the sampled die at seeds 1, 2 and 4 within 0.0042 uV on the op and DAC and within 2.6e-7 relative on the model's gate and AC runs on revision f138633, `doc/frozen_record.md`) and set each group of draws to nominal with every other kept, on transistors and on the model (runs of revision 4098109, `doc/decomposition_record.md`). The switches' length draws carry 4.87 of the 5.63 codes between the two on path I and 2.36 of the 3.46 on path Q, and the same when kept alone. The model holds the switches' capacitances at the static LO's linear values, so it lacks the charge that a length draw moves, and it is not repaired yet. At the codes that the tester's search stores on the transistors' own map, the IIP2 on transistors is 75.56, 63.73 and 71.43 dBm on the worse path at seeds 1, 2 and 4 (`make iip2` at (7, 18) on revision 633e1d9 and at (15, 23) and (3, 14) on revision d967c31, `doc/iip2_record.md`), against 72.83, 63.56 and 70.57 dBm on the model at its own codes.
+On transistors at tt with the extracted core, the tester's own measurement, the DC step of each output when a -20 dBm blocker 190 MHz below is switched on, was made at seeds 1, 2 and 4 (`make blocker_step` on revision d967c31) and at seed 3 and at seed 4 at -30 C and 1.08 V (revision 674f934), with three code pairs each and the blocker at 900 ns, recorded in `doc/blocker_step_record.md`. Each code moves its own path's step by 27.7 to 31.8 uV at 27 C and the other path's by under 0.7 uV, as on the model (27.5 to 31.5 uV). The zeros of the two differ by up to 5.27 codes at 27 C (seed 4, path I: 3.46 on transistors, 8.73 on the repaired model of revision 53835c1, `make model_zeros`), so the model's searched codes are not confirmed on transistors; eight attempts at the cause are recorded in `doc/design_notes.md` and the item stands in `signoff/pending`. The seventh froze the sign-off's die of seed 4 into a netlist (`make frozen`, `doc/frozen_record.md`) and traced 4.87 of the 5.63 codes of path I and 2.36 of the 3.46 of path Q to the switches' length draws (runs of revision 4098109, `doc/decomposition_record.md`). The eighth put the switches' channel charge and each gate's signal into the model (revisions e6bab4b and 53835c1); it moved seed 4's zeros by 0.59 and 0.08 codes, so the charge that the kit model gives is not what the model misses. From 27 C to -30 C and 1.08 V, seed 4's zero of path I moves by -4.74 codes on transistors and -5.26 on the model. At the codes that the tester's search stores on the transistors' own map, the IIP2 on transistors is 75.56, 63.73 and 71.43 dBm on the worse path at seeds 1, 2 and 4 (`make iip2` at (7, 18) on revision 633e1d9 and at (15, 23) and (3, 14) on revision d967c31, `doc/iip2_record.md`), and seed 4 at (3, 14) keeps 52.18 dBm at -30 C and 1.08 V (revision 674f934), against 54.00 dBm on the repaired model there.
 
 The two-tone records on transistors were made before the gate bias followed the reference current, so they describe the earlier circuit. The out-of-band IIP3 was 1.62 dBm on the worse path (`make iip3` on revision 10f0e58, recorded in `doc/iip3_record.md`), with the product rising by 2.88 to 2.91 dB per dB over -35 to -25 dBm per tone, against 0.53 dBm on the model of that revision. Untrimmed, the IIP2 was 53.16 dBm at seed 1 and 53.14 dBm at seed 2 on the worse path (`make iip2`, recorded in `doc/iip2_record.md`), and each run drew exactly the sign-off's mismatch of its seed.
 
@@ -151,8 +151,9 @@ When both paths are searched at once, each path's early decisions are made while
 | `make flow_plot` | writes `doc/trim_logic_layout.png` from the routed trim search logic of the last `make flow` |
 | `make trim_coupling` | two-tone IM2 at both outputs on transistors at tt with the extracted core and each DAC moved 8 codes either way, appended to `doc/trim_coupling.md` with its revision (five ngspice runs, three at a time) |
 | `make iip3` | out-of-band IIP3 on transistors at tt with the extracted core, from the in-band gain run and three two-tone levels (`IIP3_LEVELS`, default -35 -30 -25 dBm), appended to `doc/iip3_record.md` (four ngspice runs, three at a time) |
-| `make iip2 IIP2_RUNS="1:16:16 2:16:16"` | IIP2 on transistors at tt with the sign-off's mismatch of each seed at the given trim codes (SEED:CODE_I:CODE_Q), run through `signoff sim benches/records/records.toml` and appended to `doc/iip2_record.md` |
-| `make blocker_step BLOCKER_SEEDS="1 2 4"` | the tester's own trim measurement on transistors at tt with the sign-off's mismatch of each seed: the DC step of each output when a -20 dBm CW blocker 190 MHz below the LO is switched on, at codes (16, 16), (24, 16) and (16, 24), the zeros of that map, and the codes that the RTL search stores on it, beside the model's zeros given as `MODEL_ZEROS="SEED:ZERO_I:ZERO_Q ..."`, appended to `doc/blocker_step_record.md` (three runs per seed one after another, three seeds at a time) |
+| `make iip2 IIP2_RUNS="1:16:16 2:16:16"` | IIP2 on transistors at tt with the sign-off's mismatch of each seed at the given trim codes (SEED:CODE_I:CODE_Q), run through `signoff sim benches/records/records.toml` and appended to `doc/iip2_record.md`; `RECORD_CORNER=tt_m30c_1v08` runs it, with its gain run and mismatch bench, at the typical process at -30 C and 1.08 V, a corner of that configuration |
+| `make blocker_step BLOCKER_SEEDS="1 2 4"` | the tester's own trim measurement on transistors at tt with the sign-off's mismatch of each seed: the DC step of each output when a -20 dBm CW blocker 190 MHz below the LO is switched on, at codes (16, 16), (24, 16) and (16, 24), the zeros of that map, and the codes that the RTL search stores on it, beside the model's zeros given as `MODEL_ZEROS="SEED:ZERO_I:ZERO_Q ..."`, appended to `doc/blocker_step_record.md` (three runs per seed side by side, three seeds at a time); `RECORD_CORNER` as for `make iip2` |
+| `make model_zeros ZERO_SEEDS="1 2 3 4"` | the model built at each seed (and at `RECORD_CORNER`) through `signoff sim benches/records/records.toml`, and the zeros and own effects of its map at the tester's blocker, appended to `doc/blocker_step_record.md` beside the transistors' sections |
 | `make drift DRIFT_SEEDS="1 2 3 4 5 6 7 8 9 10"` | each process's trim code, searched on the RTL around the model at 27 C and 1.2 V and walked as on the tester, held at -30 and 85 C with 1.08 and 1.32 V at that process, for the sign-off's mismatch of each seed, run through `signoff sim benches/records/records.toml` (five seeds at a time, two builds of each side by side) and appended to `doc/drift_record.md` |
 | `make frozen FROZEN_SEEDS="1 2 4"` | the sign-off's die of each seed frozen into a netlist (every device's draws read after one op and written explicit) and compared with the sampled die on the model's op, DAC, gate and AC runs, appended to `doc/frozen_record.md` |
 | `make decompose DECOMPOSE_SEED=4` | the tester's blocker step at codes (16, 16) of one frozen die with each group of draws at nominal, all of them, none, and the groups of `DECOMPOSE_ALONE` kept alone, on transistors (`DECOMPOSE_JOBS` runs at a time, about 53 CPU minutes each) and on the model built from the same netlists, appended to `doc/decomposition_record.md` |

@@ -89,7 +89,7 @@ The plots of this datasheet were made by `make plots` from the sign-off run of t
 
 ### IIP2 and trim
 
-IIP2 is taken with two tones 190 and 195 MHz below the channel at -30 dBm each. Each seed of the mismatch run is trimmed as on the tester at each process of the corners, at that process's res, cap and hbt at 27 C and 1.2 V: the RTL search runs around the model in the order of the trim procedure (`doc/trim_procedure.md`, three rounds of I then Q), the tester's walk moves a path whose zero does not lie between its stored code and the next, and the pass rule is checked at the stored codes. Each process's codes are then held at the corners of that process, the drift of a trimmed die over temperature and supply. The typical die's codes are also held at the slow and fast corners, a process change that no trimmed die has. The model carries each switch's mismatch as a threshold and a current factor, fitted against one switch's conductance over gates of 1.0 to 1.7 V.
+IIP2 is taken with two tones 190 and 195 MHz below the channel at -30 dBm each. Each seed of the mismatch run is trimmed as on the tester at each process of the corners, at that process's res, cap and hbt at 27 C and 1.2 V: the RTL search runs around the model in the order of the trim procedure (`doc/trim_procedure.md`, three rounds of I then Q), the tester's walk moves a path whose zero does not lie between its stored code and the next, and the pass rule is checked at the stored codes. Each process's codes are then held at the corners of that process, the drift of a trimmed die over temperature and supply. The typical die's codes are also held at the slow and fast corners, a process change that no trimmed die has. The model carries each switch's mismatch as a threshold and a current factor, fitted against one switch's conductance over gates of 1.0 to 1.7 V, and from revision 53835c1 on each switch's channel charge, scaled and shifted by a charge factor and threshold fitted against that switch's intrinsic gate capacitance, and each gate's signal from the AC runs.
 
 | parameter | worst of 10 seeds | seed | limit | source |
 |---|---|---|---|---|
@@ -135,15 +135,17 @@ The drift of a trimmed die: each process's codes are searched at its trim condit
 
 The drift row misses at seed 4, ss_cold, by 1.2 dB. There the model's zero of path I lies at code 11.48 at the slow trim condition and at 6.86 at -30 C and 1.08 V, 4.6 codes away, and at 16.21 at 85 C and 1.32 V (read by a scratch script from the kept block runs of the drift record at seed 4, with the DAC run again at code 24). The DAC's step follows the supply, 0.449 mV at 1.08 V against 0.500 mV at 1.2 V, which accounts for about half a code; the rest is the IM2's own move with supply and temperature. `make drift` holds each process's codes at all four extremes (`doc/drift_record.md`): over the ten seeds (revision 8665999, and 856635d for seeds 5 and 7) every process's worst lies at -30 C and 1.08 V, and the worst of all is 48.77 dBm (seed 4, ss). The row stands in `signoff/pending`, and three recorded attempts are owed.
 
-On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make blocker_step` on revision d967c31, `doc/blocker_step_record.md`): the DC step of each output when a -20 dBm blocker 190 MHz below the channel is switched on at 900 ns, at three code pairs, read after the start-up and the blocker's settling (drift at most 0.265 uV, settling at most 0.833 uV). Each DAC code moves its own path's step by 27.7 to 31.8 uV, against 28.5 to 32.6 uV on the model, and the other path's by under 0.7 uV. The zeros differ, as the table shows, and the model's searched codes are therefore not confirmed on transistors. The seventh recorded attempt (`doc/design_notes.md`) froze the die of seed 4 and traced 4.87 of the 5.63 codes of path I and 2.36 of the 3.46 of path Q to the switches' length draws, whose charge the model does not carry (runs of revision 4098109, `doc/decomposition_record.md`). The model is not repaired yet, and the item stands in `signoff/pending`.
+On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make blocker_step` on revision d967c31) and at seed 3 and at seed 4 at -30 C and 1.08 V (revision 674f934), in `doc/blocker_step_record.md`: the DC step of each output when a -20 dBm blocker 190 MHz below the channel is switched on at 900 ns, at three code pairs, read after the start-up and the blocker's settling. Every run meets the record's drift check (0.265 uV at most); every run but two of seed 3 meets its settling check, which those two miss by 0.16 and 0.40 uV (2.164 and 2.404 uV against 2 uV, under 0.1 code). Each DAC code moves its own path's step by 27.7 to 31.8 uV at 27 C, against 27.5 to 31.5 uV on the model, and the other path's by under 0.8 uV. The zeros differ, as the table shows, and the model's searched codes are therefore not confirmed on transistors. The seventh recorded attempt (`doc/design_notes.md`) froze the die of seed 4 and traced 4.87 of the 5.63 codes of path I and 2.36 of the 3.46 of path Q to the switches' length draws (runs of revision 4098109, `doc/decomposition_record.md`); the eighth put the switches' channel charge and each gate's signal into the model, which moved those zeros by 0.59 and 0.08 codes. The mechanism is not found, and the item stands in `signoff/pending`.
 
-| seed | zeros on transistors I, Q | zeros on the model I, Q | transistors less model (codes) |
+| seed, corner | zeros on transistors I, Q | zeros on the repaired model I, Q | transistors less model (codes) |
 |---|---|---|---|
-| 1 | 7.25, 18.08 | 10.41, 18.21 | -3.16, -0.13 |
-| 2 | 15.72, 23.80 | 16.47, 22.87 | -0.75, +0.93 |
-| 4 | 3.46, 14.85 | 9.32, 18.17 | -5.86, -3.32 |
+| 1, tt | 7.25, 18.08 | 9.86, 18.35 | -2.61, -0.27 |
+| 2, tt | 15.72, 23.80 | 16.16, 23.34 | -0.44, +0.46 |
+| 3, tt | 17.52, 16.46 | 17.49, 14.67 | +0.03, +1.79 |
+| 4, tt | 3.46, 14.85 | 8.73, 18.09 | -5.27, -3.24 |
+| 4, tt at -30 C, 1.08 V | -1.28, 15.36 | 3.47, 17.97 | -4.75, -2.61 |
 
-The model's zeros are those of the trim bench in the fresh-clone CI of revision 856635d; with the repaired switch fit, seed 1's Q zero moved from 18.20 to 18.21, and the others are those of revisions c4daa06 and 6f0cd99 to two decimals. At the codes that the tester's search stores on the transistors' map, `make iip2` on transistors gives every seed above +50 dBm, beside the model's figure at its own searched codes:
+The model's zeros are those of `make model_zeros` on revision 53835c1. From 27 C to -30 C and 1.08 V seed 4's zero of path I moves by -4.74 codes on transistors and -5.26 on the model, so the model follows the zero's drift and misses its place. At the codes that the tester's search stores on the transistors' map, `make iip2` on transistors gives every seed above +50 dBm, beside the model's figure at its own searched codes:
 
 | seed | codes on the transistors' map I, Q | IIP2 on transistors, worse path (dBm) | run | model's codes I, Q | model's IIP2 (dBm) |
 |---|---|---|---|---|---|

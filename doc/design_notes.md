@@ -250,7 +250,44 @@ The all-nominal die reads +38.534 and +22.867 uV on transistors against +25.991 
 
 **Run times.** The 19 transistor runs ran in two waves of eleven and eight, one thread each, with two model builds beside them on 8 cores: 59 to 62 CPU minutes and 87 to 92 minutes of wall time each in the first wave, and 67 to 69 CPU minutes and 74 to 76 minutes in the second. Every run started from its own operating point: each variant is a new die, and only the sign-off's die had a settled run before, which was run again to compare with the frozen die. Every run meets the record's checks (settling at most 0.75 uV, drift at most 0.20 uV). The 19 model builds took 2 hours 17 minutes of wall time, two at a time beside those runs.
 
-**The kit model's capacitance outputs.** The PSP operating-point output cgg of switch i1 at a gate of 1.3 V read 16.9 fF, against 41.95 fF from the AC current of the same gate, and its relative differences between switches were about 2.5 times those of the AC run. Charge tables for the model are therefore to be taken from AC or transient runs of the device, not from that output, until the difference is understood.
+**The kit model's capacitance outputs.** The PSP operating-point output cgg of switch i1 at a gate of 1.3 V read 16.9 fF, against 41.95 fF from the AC current of the same gate, and its relative differences between switches were about 2.5 times those of the AC run. The same op, printed in full for switch i1 of seed 4's sign-off die at a gate of 1.3 V with its channel at the common mode (0.398 V; a scratch deck, not kept), reads cgg 19.3 fF, and beside it the overlap outputs cgsol and cgdol, 12.6 fF each, and lp_cox of 1.29 fF, one finger's Cox W L. So cgg, like cdd, cds, csd and css, is the intrinsic capacitance of the whole device and leaves the overlap out, and the AC current holds both (19.3 + 25.3 = 44.6 fF here; the two were not compared at the same bias). A length draw moves the intrinsic part, which is why its relative differences are larger. The charge of the model below is taken from these intrinsic outputs, and the overlap stays in the AC runs.
+
+**The switches' charge in the model (eighth attempt).** From revision e6bab4b on, the model carries the switches' channel charge (`tarmix/model.py`, its docstring gives the equation). The switch deck's second control block, which `model.py` writes beside the deck with each switch's device named from the netlist (`switch_charge.spice`), sweeps switch i1's gate from 0.1 to 1.7 V and its RF terminal over the common mode +-0.15 V with the kit model's intrinsic capacitances saved (231 points), and each switch's intrinsic gate capacitance over gates of 1.0 to 1.7 V (15 points each). The charge at each terminal is taken to second order in the two terminal voltages, its coefficients against the gate, from i1's sweep and the channel's symmetry; each switch is i1 scaled by a charge factor and shifted by a charge threshold, fitted to its gate capacitance as the conductance's pair is to its conductance (revision 53835c1; see the next paragraph). The harmonic balance adds at each terminal the time derivative of the charge less what the AC runs already hold (the capacitances at the static gate), in the same iteration as the channel current's residual. The AC runs now also read each gate node, and each switch's channel current is taken at its LO waveform plus that node's signal, which reaches the gate through the static network (the switch's capacitances, Cc and the LO driver). At seed 4 the charge factors were -17.0% (i2), -12.4% (i3), -2.2% (i4), -2.7% (q1), -11.5% (q2), -6.7% (q3) and -15.2% (q4) against i1 in the first cut, so a shorter switch has less charge, as the decomposition found.
+
+**A charge fit that stopped the drift record.** The first cut (revision e6bab4b) fitted only the charge factor, with the gate shifted by the conductance's threshold. In the drift record's builds at ss, -30 C and 1.32 V the gate capacitance then departed 1.2 to 1.6% from its fit, over the 1% that the fit allows, and four of the first five seeds stopped; at tt at -30 C and 1.32 V it reached 0.97%. The conductance's threshold carries a length draw's mobility and series resistance as well as its charge, so the two thresholds differ by a few millivolts. Fix: the charge takes its own threshold, fitted with its factor by the conductance's fit (revision 53835c1). Over every build that those runs left (the drift record's five seeds at every condition and the model-zero builds) the largest misfit is then 0.19%. At seed 4 the blocker step at codes (16, 16) moved by under 0.1 uV (+221.85 and -63.79 uV against +221.77 and -63.85 uV on the kept block runs below).
+
+It does not close the gap. On the kept block runs of seed 4's sign-off die (the frozen netlist's sign_off variant of revision 4098109 with the decks of this revision, a scratch script, not kept) the blocker step at codes (16, 16) reads, in uV on paths I and Q:
+
+| model | step I, Q (uV) |
+|---|---|
+| without the charge and the gate's signal (as before) | +211.28, -69.42 |
+| with the charge | +214.21, -67.19 |
+| with the gate's signal | +217.17, -65.47 |
+| with both (the first cut) | +221.77, -63.85 |
+| with both, the charge at its own threshold (as built) | +221.85, -63.79 |
+| with both and the charge that the gate's own swing moves with no signal | +209.61, -69.75 |
+| with both, the charge ten times its size | +235.53, -45.39 |
+| transistors, the same die | +383.68, +40.46 |
+
+So the charge as the kit model gives it, and the gate's signal through the static network, move the step by 10.6 and 5.6 uV of the 172 and 110 uV that the transistors read above the model, about 0.35 and 0.2 codes; even ten times the charge would close a seventh. The charge that each gate's own LO swing moves (Q_0 of the docstring, with the overlap's part) gives the rest of the circuit an LO-rate current with no signal; carried as a source, with the step taken against the same solve without the blocker, it moved the step the other way, and it is left out, as the model solves only the signal about the static op. The decomposition's group is therefore right, but its named mechanism, the charge that a length draw moves, carries under a tenth of the group's share on the model. What else a length draw changes in the switch is its channel current's shape beyond a threshold and a current factor (attempt 1 carried that in full and moved seed 4 away) and the charge's delay (the kit's non-quasi-static model was not tried). The cost of the repair is about 11 CPU seconds of the switch deck (49.6 against 38.4 s of user and system time for the same deck with and without the second block, one after the other on a machine shared with about ten other simulations) and a few seconds of harmonic balance per IM2 map, inside the 30 s allowed.
+
+**The repaired model's zeros against the blocker step.** `make model_zeros` (revision 53835c1, `doc/blocker_step_record.md`) builds the model at each seed and corner through signoff and reads the zeros of its map at the tester's blocker. The transistors' zeros at seeds 1, 2 and 4 are those of the settled record (revision d967c31); seed 3, which no transistor record had used, and seed 4 at tt, -30 C and 1.08 V were recorded with `make blocker_step` on revision 674f934 (`RECORD_CORNER=tt_m30c_1v08` for the second), three runs each, in one wave with `make iip2` below.
+
+| seed, corner | transistors I, Q | model before the repair I, Q | repaired model I, Q | transistors less repaired model (codes) |
+|---|---|---|---|---|
+| 1, tt | 7.25, 18.08 | 10.41, 18.21 | 9.86, 18.35 | -2.61, -0.27 |
+| 2, tt | 15.72, 23.80 | 16.47, 22.87 | 16.16, 23.34 | -0.44, +0.46 |
+| 3, tt | 17.52, 16.46 | 17.8, 14.3 | 17.49, 14.67 | +0.03, +1.79 |
+| 4, tt | 3.46, 14.85 | 9.32, 18.17 | 8.73, 18.09 | -5.27, -3.24 |
+| 4, tt at -30 C, 1.08 V | -1.28, 15.36 | | 3.47, 17.97 | -4.75, -2.61 |
+
+The model before the repair is the trim bench of the fresh-clone CI of revision 856635d (seed 3 to one decimal, as the datasheet gave it). The first cut of the repair (revision e6bab4b) gave the same zeros to the second decimal but seed 4's path I, 8.74. Four of the eight zeros at 27 C lie within one code (seed 1's path Q, both of seed 2 and seed 3's path I); seed 1's path I, seed 3's path Q and both of seed 4 do not, and neither does seed 4 at the cold corner. The repair moved seeds 1 and 4 on path I by 0.55 and 0.59 codes toward the transistors. Seed 3's record meets its drift check (0.065 uV at most) but not its settling check: two of its runs settle by 2.404 and 2.164 uV over the last 200 ns on path I, against the 2 uV allowed, which is under 0.1 code at 30 uV a code; the record marks the section as failed, and its figures are used here with that noted. Seed 4's cold record meets both (0.353 and 0.208 uV). Each DAC's own effect there is 38.7 and 40.9 uV a code on transistors (36.9 and 39.0 on the model).
+
+From 27 C and 1.2 V to -30 C and 1.08 V, seed 4's zero of path I moves by -4.74 codes on transistors and by -5.26 codes on the model, and that of path Q by +0.51 and -0.12. So the model follows the transistors' drift of the zero within about half a code on path I, and what it misses at seed 4 is the offset it has at every condition. At the codes that the tester's search stores on the transistors' map at 27 C, (3, 14), `make iip2` at the cold corner (revision 674f934, `RECORD_CORNER=tt_m30c_1v08`, `doc/iip2_record.md`) reads 52.18 dBm on path I and 63.62 dBm on path Q on transistors, against 71.43 dBm at 27 C (revision d967c31). The repaired model at the same codes and corner reads 64.85 dBm on path I and 54.00 dBm on path Q, so 54.00 dBm on its worse path, and at 27 C 54.64 dBm (path I; a scratch script on the block runs that `make model_zeros` of revision 53835c1 left for seed 4 at each corner, with the DAC run again at codes 3 and 14). The worse path differs because the model's zero of path I lies 4.75 codes above the transistors'. On transistors the die of seed 4 trimmed at 27 C thus keeps 52.2 dBm at the cold corner, above the +50 dBm of the drift row.
+
+The runs of the wave: the six blocker-step runs took 58 to 60 CPU minutes each and 99 to 109 minutes of wall time, and the IIP2 record's gain run 35 and its two-tone run 33 CPU minutes (54 and 61 minutes of wall time), one thread each, with model builds and the drift record beside them on 8 cores.
+
+**The drift row on the repaired model (first recorded attempt).** The trim bench's command, run directly at seed 4 on revision e6bab4b (the first cut) with the header of the drift record's sample 4, reads the drift row at 48.44 dBm (ss_cold), against 48.77 dBm before the repair, with the typical die trimmed at 70.32 dBm and its codes held at 51.48 dBm (ss_hot). The repair of the model is the first of the three attempts owed for this row, and it does not meet it. `make drift` on the repaired model (revision 53835c1, seeds 1 to 4, `doc/drift_record.md`, 190 CPU minutes and 32 minutes of wall time, four seeds side by side with two builds each) gives 48.41 dBm at its worst (seed 4, ss, -30 C and 1.08 V), against 48.77 dBm before the repair, and 55.20, 54.26 and 53.15 dBm at seeds 1 to 3; every process's worst at every seed again lies at -30 C and 1.08 V. The typical process of seed 4 keeps 51.78 dBm there at its codes (8, 18). Seeds 5 to 10 were not run on the repaired model, because a record of ten seeds costs about 520 CPU minutes; the record of revision 8665999 gives them on the model before the repair.
 
 ## Run times of this release
 

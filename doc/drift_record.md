@@ -65,3 +65,24 @@ Worst over seeds, processes and extremes: 55.90 dBm, against the specification's
 
 
 At ss_cold, ss_hot and ff_cold these figures are those of the row `iip2_drift` in the trim bench of the fresh-clone CI of revision 856635d at the same seeds (seed 5 at ss_cold 58.25 dBm, seed 7 at ss_cold 55.90 dBm), since both make the same builds and searches. Over the ten seeds of the two sections, every process's worst lies at -30 C and 1.08 V, and the worst of all is 48.77 dBm (seed 4, ss).
+### 53835c1-extracted
+
+Revision 53835c1, 2026-12-22, seeds 1 2 3 4, `make drift`, 190 CPU minutes. Each process's code is searched on the RTL around the model at its trim condition (27 C, 1.2 V) and held at the four extremes, IIP2 of the worse path in dBm, tones 190 and 195 MHz below the channel at -30 dBm.
+
+| seed | process | codes | pass rule | at trim | -30 C, 1.08 V | -30 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V | worst |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | tt | (9, 18) | pass | 70.75 | 59.59 | 69.28 | 65.88 | 62.11 | 59.59 |
+| 1 | ss | (12, 19) | pass | 68.32 | 55.20 | 62.98 | 58.95 | 63.29 | 55.20 |
+| 1 | ff | (10, 19) | pass | 74.95 | 57.78 | 69.02 | 72.93 | 63.36 | 57.78 |
+| 2 | tt | (16, 23) | pass | 63.92 | 56.94 | 57.94 | 62.57 | 67.25 | 56.94 |
+| 2 | ss | (16, 22) | pass | 61.85 | 54.26 | 55.34 | 58.24 | 62.38 | 54.26 |
+| 2 | ff | (16, 24) | pass | 66.55 | 58.66 | 59.58 | 65.58 | 67.18 | 58.66 |
+| 3 | tt | (17, 14) | pass | 71.17 | 56.14 | 63.02 | 69.37 | 66.25 | 56.14 |
+| 3 | ss | (17, 13) | pass | 67.44 | 53.15 | 59.00 | 63.79 | 63.01 | 53.15 |
+| 3 | ff | (16, 15) | pass | 72.23 | 57.79 | 65.50 | 70.07 | 68.12 | 57.79 |
+| 4 | tt | (8, 18) | pass | 70.33 | 51.78 | 63.24 | 60.95 | 57.02 | 51.78 |
+| 4 | ss | (11, 19) | pass | 66.63 | 48.41 | 59.86 | 52.06 | 55.25 | 48.41 |
+| 4 | ff | (10, 19) | pass | 73.88 | 52.85 | 60.85 | 63.22 | 59.73 | 52.85 |
+
+Worst over seeds, processes and extremes: 48.41 dBm, against the specification's +50 dBm. Searches ending at code 0 or 31 (dies the procedure rejects): 0. Searches in range that fail the pass rule: 0.
+
