@@ -27,7 +27,7 @@ Tarmix is a SAW-less current-mode receive downconverter hard macro for the 2110 
 
 The core (both mixers and the four LO drivers with their Cc, Rb and freeze pulls) is drawn, and every figure of the receiver simulates it from its layout extraction (wiring capacitance only, each transistor's fingers joined). The LNTA, the TIAs, the bias and the trim DACs are still schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic. Each figure names its bench (a deck in `benches/`) and corner. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
-All figures below come from the `.ci/run` of revision 856635d in a fresh clone with an empty HOME on 2026-12-21, read from its `spec/values.csv` and from the logs of its command benches, unless a row names another run.
+All figures below come from the `.ci/run` of revision 15d6302 in a fresh clone with an empty HOME on 2026-12-22, the first with the repaired model (the switches' charge, revisions e6bab4b and 53835c1), read from its `spec/values.csv` and from the logs of its command benches, unless a row names another run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -47,25 +47,25 @@ All figures below come from the `.ci/run` of revision 856635d in a fresh clone w
 | TIA common mode from vcm after release from the supply (mV) | at most 20 | 3.08 | 3.98 | 4.07 | 2.92 | tia_restart |
 | nearer TIA's common mode from vcm at the start of the restart (V) | at least 0.5, project row | 0.717 | 0.671 | 0.663 | 0.749 | tia_restart |
 | model gain less transistor gain (dB) | at most 1 | 0.07 | 0.09 | 0.10 | 0.06 | gain |
-| out-of-band IIP3, model, worse path (dBm) | at least -10 | -0.49 | -4.39 | -4.44 | 0.68 | model |
-| slope of the model's IM3 over -40 to -30 dBm (dB/dB) | 3 within 0.2 | 2.917 | 2.887 | 2.860 | 2.940 | model |
+| out-of-band IIP3, model, worse path (dBm) | at least -10 | -0.44 | -4.32 | -4.36 | 0.75 | model |
+| slope of the model's IM3 over -40 to -30 dBm (dB/dB) | 3 within 0.2 | 2.914 | 2.882 | 2.853 | 2.939 | model |
 | baseband pole, model (MHz) | 2.5 to 6 | 3.74 | 3.01 | 3.05 | 4.75 | model |
 
-The model (`tarmix/model.py`) is built at each bench's own corner from block runs of the receiver (`benches/model/`; the gain bench builds only the linear network, and each build runs the DAC only at the codes it uses), and the switches set its IIP3 at every corner (-0.02 dBm alone at tt, against 9.92 dBm for the LNTA, 10.32 dBm for the TIA input pairs and 14.06 dBm for the TIA output stages).
+The model (`tarmix/model.py`) is built at each bench's own corner from block runs of the receiver (`benches/model/`; the gain bench builds only the linear network, and each build runs the DAC only at the codes it uses), and the switches set its IIP3 at every corner (0.06 dBm alone at tt, against 9.92 dBm for the LNTA, 10.32 dBm for the TIA input pairs and 14.06 dBm for the TIA output stages). Each switch carries its channel charge and its gate's signal as well as its channel current (`doc/design_notes.md`), which moved the model's IIP3 by under 0.1 dB.
 
-The trim bench trims each of the 10 seeds as on the tester at each process of the corners, at that process's res, cap and hbt at 27 C and 1.2 V: the RTL searches around the model in the order of `doc/trim_procedure.md` (three rounds of I then Q), the tester's walk moves a path whose zero does not lie between its stored code and the next, and the pass rule is checked at the stored codes. Each process's codes are then held at the corners of that process, the drift of a trimmed die over temperature and supply (`iip2_drift`), and the typical die's codes are also held at the slow and fast corners, a process change that no trimmed die has (`iip2_held`). One build of the model serves every search and hold at the same conditions. The model carries each switch's mismatch as a threshold and a current factor.
+The trim bench trims each of the 10 seeds as on the tester at each process of the corners, at that process's res, cap and hbt at 27 C and 1.2 V: the RTL searches around the model in the order of `doc/trim_procedure.md` (three rounds of I then Q), the tester's walk moves a path whose zero does not lie between its stored code and the next, and the pass rule is checked at the stored codes. Each process's codes are then held at the corners of that process, the drift of a trimmed die over temperature and supply (`iip2_drift`), and the typical die's codes are also held at the slow and fast corners, a process change that no trimmed die has (`iip2_held`). One build of the model serves every search and hold at the same conditions. The model carries each switch's mismatch as a threshold and a current factor, and its charge as a charge factor and threshold.
 
 | figure | limit | worst of 10 seeds | bench |
 |---|---|---|---|
-| IIP2 after trim at tt, model, worse path (dBm) | at least 50 (60, stretch) | 62.1 (seed 9) | trim |
-| IIP2 untrimmed, codes 16 (dBm) | printed | 49.7 (seed 9) | trim |
-| IIP2 of a trimmed die over temperature and supply, each process's codes at its own corners, worst corner (dBm) | at least 50 | 48.8 (seed 4, ss_cold), not met | trim |
-| IIP2 with the typical die's codes held on another process, worst corner (dBm) | at least 50 | 51.6 (seed 4, ss_hot) | trim |
+| IIP2 after trim at tt, model, worse path (dBm) | at least 50 (60, stretch) | 62.2 (seed 9) | trim |
+| IIP2 untrimmed, codes 16 (dBm) | printed | 50.1 (seed 9) | trim |
+| IIP2 of a trimmed die over temperature and supply, each process's codes at its own corners, worst corner (dBm) | at least 50 | 48.4 (seed 4, ss_cold; 48.9 at seed 8), not met | trim |
+| IIP2 with the typical die's codes held on another process, worst corner (dBm) | at least 50 | 51.5 (seed 4, ss_hot) | trim |
 | searches in range that fail the pass rule | at most 0 | 0 | trim |
 | searches that end at code 0 or 31, rejected dies | 0 (stretch) | 0 | trim |
-| searched code from the best code in range, worst process (codes) | at most 1.5 | 1.19 (seed 2, fast trim condition) | trim |
+| searched code from the best code in range, worst process (codes) | at most 1.5 | 1.24 (seed 6, fast trim condition) | trim |
 
-These are the figures of the fresh-clone `.ci/run` of revision 856635d. The drift row misses at seed 4, where the model's zero of path I lies at code 11.48 at the slow trim condition and at 6.86 at ss_cold (-30 C, 1.08 V); it stands in `signoff/pending`. `make drift` holds each process's codes at all four extremes of temperature and supply (`doc/drift_record.md`); over the ten seeds (revision 8665999, and 856635d for seeds 5 and 7) the worst is 48.77 dBm, and every process's worst at every seed lies at -30 C and 1.08 V. The tester's walk moved a code at three seeds, each at the fast trim condition, and no search ends at a rail.
+These are the figures of the fresh-clone `.ci/run` of revision 15d6302, on the repaired model. The drift row misses at seeds 4 and 8, where a slow die's code searched at 27 C and 1.2 V is held at ss_cold (-30 C, 1.08 V); it stands in `signoff/pending` with the repair as the first of its three recorded attempts. On the model before the repair (CI of revision 856635d) it read 48.8 dBm at seed 4 and 50.4 dBm at seed 8. `make drift` on the repaired model (revision 53835c1, seeds 1 to 4, `doc/drift_record.md`) holds each process's codes at all four extremes of temperature and supply; the worst is 48.41 dBm (seed 4, ss), and every process's worst at every seed lies at -30 C and 1.08 V, as in the record of the model before the repair at ten seeds (revision 8665999). The tester's walk moved a code at six seeds, and no search ends at a rail.
 
 The trim search logic fails 0 checks of its testbench, leaves 0 outputs unknown after reset, and routes through the OpenROAD flow with 0 violations, 6.107 ns of setup slack and 0.112 ns of hold slack (bench `flow`, 1457 cells). The datasheet (`doc/datasheet.md`) gives every figure per corner with its plots.
 

@@ -43,7 +43,7 @@ The trim search logic is a separate synthesised block, clocked by the baseband A
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision 856635d in a fresh clone with an empty HOME on 2026-12-21 (`signoff run signoff/tarmix.toml` and `signoff/core.toml`), unless its row names a record. The source column says whether a figure comes from the model, from transistors with the drawn core extracted (the LNTA, TIAs, bias and DACs are schematics with estimated wire loads), or from schematics only. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
+Every figure below comes from the `.ci/run` of revision 15d6302 in a fresh clone with an empty HOME on 2026-12-22, the first on the repaired model, (`signoff run signoff/tarmix.toml` and `signoff/core.toml`), unless its row names a record. The source column says whether a figure comes from the model, from transistors with the drawn core extracted (the LNTA, TIAs, bias and DACs are schematics with estimated wire loads), or from schematics only. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
 
 ### Conversion
 
@@ -68,9 +68,9 @@ IIP3 is taken with two tones 100 and 195 MHz below the channel, whose product 2 
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|
-| IIP3, worse path (dBm) | -0.49 | -4.39 | -4.44 | 0.68 | at least -10 | model, from -40 dBm per tone |
-| slope of the product over -40 to -30 dBm (dB/dB) | 2.917 | 2.887 | 2.860 | 2.940 | 3 within 0.2 | model |
-| IIP3 of the switches alone (dBm) | -0.02 | -4.23 | -4.44 | 1.46 | | model |
+| IIP3, worse path (dBm) | -0.44 | -4.32 | -4.36 | 0.75 | at least -10 | model, from -40 dBm per tone |
+| slope of the product over -40 to -30 dBm (dB/dB) | 2.914 | 2.882 | 2.853 | 2.939 | 3 within 0.2 | model |
+| IIP3 of the switches alone (dBm) | 0.06 | -4.15 | -4.35 | 1.58 | | model |
 | IIP3 of the LNTA alone (dBm) | 9.92 | 7.05 | 9.52 | 11.21 | | model |
 | IIP3 of the TIA input pairs alone (dBm) | 10.32 | 12.42 | 8.97 | 8.36 | | model |
 | IIP3 of the TIA output stages alone (dBm) | 14.06 | 15.93 | 13.58 | 12.30 | | model |
@@ -83,7 +83,7 @@ The switches set the IIP3 at every corner, because the TIA inputs present 31 to 
 | -30 | -93.21 | -91.67 |
 | -25 | -78.80 | -77.49 |
 
-The plots of this datasheet were made by `make plots` from the sign-off run of the fresh-clone `.ci/run` of revision 856635d (each PNG names its run in its metadata). The IIP2 plot is the model's at seed 4; on transistors the blocker step puts that seed's path I zero at code 3.46, not near the model's 9.32 (below).
+The plots of this datasheet were made by `make plots` from the sign-off run of the fresh-clone `.ci/run` of revision 856635d (each PNG names its run in its metadata). The IIP2 plot is the model's at seed 4, made on the model before the repair; on transistors the blocker step puts that seed's path I zero at code 3.46, not near the model's 9.32 then or 8.73 now (below). The plots were not made again on the repaired model, whose IIP3 moved by under 0.1 dB.
 
 ![IM3 against tone power](im3_slope.png)
 
@@ -93,47 +93,47 @@ IIP2 is taken with two tones 190 and 195 MHz below the channel at -30 dBm each. 
 
 | parameter | worst of 10 seeds | seed | limit | source |
 |---|---|---|---|---|
-| IIP2 after trim at tt (dBm) | 62.1 | 9 | at least +50 (+60, stretch) | model |
-| IIP2 untrimmed, codes 16 (dBm) | 49.7 | 9 | printed | model |
-| IIP2 of a trimmed die, each process's codes at its own corners (dBm) | 48.8 | 4, ss_cold | at least +50, not met | model |
-| IIP2 with the typical die's codes held at the worst other corner (dBm) | 51.6 | 4, ss_hot | at least +50 | model |
+| IIP2 after trim at tt (dBm) | 62.2 | 9 | at least +50 (+60, stretch) | model |
+| IIP2 untrimmed, codes 16 (dBm) | 50.1 | 9 | printed | model |
+| IIP2 of a trimmed die, each process's codes at its own corners (dBm) | 48.4 | 4, ss_cold (48.9 at 8) | at least +50, not met | model |
+| IIP2 with the typical die's codes held at the worst other corner (dBm) | 51.5 | 4, ss_hot | at least +50 | model |
 | searches in range that fail the pass rule | 0 | | at most 0 | model and RTL |
 | searches that end at code 0 or 31 | 0 | | 0 (stretch) | model and RTL |
-| searched code from the best code in range, worst process (codes) | 1.19 | 2, fast trim condition | at most 1.5 | model and RTL |
+| searched code from the best code in range, worst process (codes) | 1.24 | 6, fast trim condition | at most 1.5 | model and RTL |
 
-The figures and tables of this section are those of the trim bench in the fresh-clone CI of revision 856635d. The first table gives the typical die, trimmed at tt, and its codes held at the other corners; the codes are those stored after the walk.
+The figures and tables of this section are those of the trim bench in the fresh-clone CI of revision 15d6302, on the repaired model. The first table gives the typical die, trimmed at tt, and its codes held at the other corners; the codes are those stored after the walk.
 
 | seed | codes I, Q | zeros I, Q | IIP2 at tt (dBm) | untrimmed (dBm) | ss_hot | ss_cold | ff_cold | held, worst (dBm) | quadrature part alone, I, Q (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 10, 18 | 10.4, 18.2 | 72.8 | 54.5 | 54.9 | 54.9 | 70.7 | 54.9 | 73.2, 94.7 |
-| 2 | 16, 22 | 16.5, 22.9 | 63.6 | 52.4 | 56.1 | 53.3 | 58.5 | 53.3 | 63.9, 65.3 |
-| 3 | 17, 14 | 17.8, 14.3 | 70.2 | 63.9 | 55.6 | 52.8 | 64.4 | 52.8 | 75.9, 74.5 |
-| 4 | 9, 18 | 9.3, 18.2 | 70.6 | 51.7 | 51.6 | 54.1 | 65.6 | 51.6 | 70.7, 73.8 |
-| 5 | 14, 17 | 14.7, 17.7 | 70.3 | 63.7 | 75.0 | 58.3 | 68.4 | 58.3 | 85.5, 83.3 |
-| 6 | 24, 18 | 24.2, 18.1 | 64.2 | 50.4 | 58.1 | 57.7 | 60.9 | 57.7 | 64.9, 64.2 |
-| 7 | 10, 9 | 10.1, 9.2 | 73.2 | 51.6 | 55.4 | 57.4 | 64.6 | 55.4 | 73.4, 75.7 |
-| 8 | 17, 7 | 17.3, 7.9 | 69.2 | 50.5 | 56.8 | 54.0 | 62.3 | 54.0 | 70.0, 73.7 |
-| 9 | 19, 5 | 19.9, 5.9 | 62.1 | 49.7 | 56.6 | 53.0 | 60.4 | 53.0 | 66.0, 62.4 |
-| 10 | 17, 13 | 17.4, 13.6 | 67.2 | 62.0 | 58.6 | 54.9 | 63.3 | 54.9 | 67.8, 76.3 |
+| 1 | 9, 18 | 9.9, 18.3 | 70.8 | 54.0 | 53.8 | 55.2 | 71.5 | 53.8 | 73.5, 98.0 |
+| 2 | 16, 23 | 16.2, 23.3 | 63.9 | 52.1 | 54.9 | 55.0 | 58.9 | 54.9 | 64.0, 65.7 |
+| 3 | 17, 14 | 17.5, 14.7 | 71.2 | 65.6 | 57.7 | 54.1 | 63.9 | 54.1 | 76.0, 75.9 |
+| 4 | 8, 18 | 8.7, 18.1 | 70.3 | 51.3 | 51.5 | 54.8 | 67.3 | 51.5 | 70.8, 76.9 |
+| 5 | 14, 18 | 14.4, 18.1 | 77.1 | 62.5 | 64.1 | 63.8 | 70.9 | 63.8 | 88.1, 86.9 |
+| 6 | 24, 18 | 24.1, 18.5 | 64.3 | 50.8 | 57.4 | 58.0 | 60.7 | 57.4 | 65.0, 64.7 |
+| 7 | 9, 9 | 9.9, 9.5 | 67.6 | 52.1 | 58.2 | 58.1 | 63.1 | 58.1 | 72.3, 75.8 |
+| 8 | 17, 8 | 17.2, 8.1 | 68.7 | 50.9 | 54.7 | 52.4 | 67.2 | 52.4 | 69.1, 74.3 |
+| 9 | 19, 6 | 19.7, 6.0 | 62.2 | 50.1 | 59.7 | 52.3 | 59.7 | 52.3 | 65.8, 62.2 |
+| 10 | 17, 13 | 17.0, 13.9 | 67.8 | 63.6 | 61.3 | 56.6 | 62.7 | 56.6 | 67.8, 75.0 |
 
-The trimmed IIP2 is limited by the quadrature part of the 5 MHz product, which no code cancels. The trim bench splits each path's product at the searched code into the part along the code's own effect and the part across it, and the last column gives the IIP2 that the part across it alone would leave. It sets the trimmed figure within 1 dB for eight of the ten seeds. At seeds 3 and 5 the in-phase part that the search leaves, because it ends on the code below the zero, sets it (2.6 to 3.2 uV at the output). The code is held at every corner with the corner's own block runs, so this row adds a process change, which a trimmed die never has, to its drift over temperature and supply.
+The trimmed IIP2 is limited by the quadrature part of the 5 MHz product, which no code cancels. The trim bench splits each path's product at the searched code into the part along the code's own effect and the part across it, and the last column gives the IIP2 that the part across it alone would leave. It sets the trimmed figure within 1 dB for six of the ten seeds. At seeds 1, 3, 5 and 7 the in-phase part that the search leaves, because it ends on the code below the zero, adds to it (1.4 to 3.5 uV at the output on the worse path). The code is held at every corner with the corner's own block runs, so this row adds a process change, which a trimmed die never has, to its drift over temperature and supply.
 
 The drift of a trimmed die: each process's codes are searched at its trim condition, walked, and held at the corners of that process. The columns give the stored codes with the walk's moves, the pass rule at each process, the step per code at the slow trim condition, and the IIP2 of the worse path at each corner.
 
 | seed | tt codes (moves) | ss codes (moves) | ff codes (moves) | pass rule tt, ss, ff | own step at ss, I, Q (uV/code) | tt | ss_hot | ss_cold | ff_cold | drift, worst (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 10, 18 (0) | 12, 18 (0) | 10, 18 (0) | pass, pass, pass | 37.2, 37.6 | 72.8 | 56.5 | 52.9 | 70.7 | 52.9 |
-| 2 | 16, 22 (0) | 16, 21 (0) | 16, 24 (1) | pass, pass, pass | 37.9, 39.0 | 63.6 | 56.6 | 52.6 | 60.0 | 52.6 |
-| 3 | 17, 14 (0) | 17, 13 (0) | 17, 14 (0) | pass, pass, pass | 40.2, 40.9 | 70.2 | 60.1 | 51.9 | 64.4 | 51.9 |
-| 4 | 9, 18 (0) | 11, 19 (0) | 11, 19 (1) | pass, pass, pass | 41.4, 42.5 | 70.6 | 52.8 | 48.8 | 59.9 | 48.8 |
-| 5 | 14, 17 (0) | 14, 17 (0) | 14, 18 (0) | pass, pass, pass | 43.6, 43.6 | 70.3 | 75.0 | 58.3 | 69.1 | 58.3 |
-| 6 | 24, 18 (0) | 23, 17 (0) | 24, 18 (1) | pass, pass, pass | 41.1, 41.0 | 64.2 | 61.7 | 53.7 | 60.9 | 53.7 |
-| 7 | 10, 9 (0) | 9, 9 (0) | 10, 9 (0) | pass, pass, pass | 41.4, 43.0 | 73.2 | 60.0 | 55.9 | 64.6 | 55.9 |
-| 8 | 17, 7 (0) | 16, 8 (0) | 17, 9 (0) | pass, pass, pass | 38.7, 39.5 | 69.2 | 60.4 | 50.4 | 70.5 | 50.4 |
-| 9 | 19, 5 (0) | 20, 6 (0) | 19, 7 (0) | pass, pass, pass | 38.7, 38.4 | 62.1 | 62.3 | 52.2 | 59.1 | 52.2 |
-| 10 | 17, 13 (0) | 17, 13 (0) | 16, 14 (0) | pass, pass, pass | 37.6, 38.7 | 67.2 | 58.6 | 54.9 | 66.7 | 54.9 |
+| 1 | 9, 18 (0) | 12, 19 (0) | 10, 19 (1) | pass, pass, pass | 36.0, 36.6 | 70.8 | 59.0 | 55.2 | 69.0 | 55.2 |
+| 2 | 16, 23 (0) | 16, 22 (0) | 16, 24 (1) | pass, pass, pass | 36.8, 37.8 | 63.9 | 58.2 | 54.3 | 59.6 | 54.3 |
+| 3 | 17, 14 (0) | 17, 13 (0) | 16, 15 (0) | pass, pass, pass | 39.0, 39.6 | 71.2 | 63.8 | 53.1 | 65.5 | 53.1 |
+| 4 | 8, 18 (0) | 11, 19 (0) | 10, 19 (1) | pass, pass, pass | 40.2, 41.3 | 70.3 | 52.1 | 48.4 | 60.9 | 48.4 |
+| 5 | 14, 18 (0) | 13, 17 (0) | 14, 18 (0) | pass, pass, pass | 42.3, 42.4 | 77.1 | 73.6 | 55.6 | 70.9 | 55.6 |
+| 6 | 24, 18 (1) | 22, 17 (0) | 24, 18 (1) | pass, pass, pass | 39.9, 39.8 | 64.3 | 62.9 | 52.0 | 60.7 | 52.0 |
+| 7 | 9, 9 (0) | 9, 10 (2) | 9, 10 (0) | pass, pass, pass | 40.2, 41.7 | 67.6 | 57.1 | 53.7 | 67.2 | 53.7 |
+| 8 | 17, 8 (0) | 15, 9 (1) | 17, 8 (0) | pass, pass, pass | 37.5, 38.3 | 68.7 | 57.3 | 48.9 | 67.2 | 48.9 |
+| 9 | 19, 6 (0) | 19, 6 (0) | 18, 7 (0) | pass, pass, pass | 37.6, 37.3 | 62.2 | 59.7 | 52.3 | 59.3 | 52.3 |
+| 10 | 17, 13 (0) | 17, 13 (0) | 16, 14 (0) | pass, pass, pass | 36.5, 37.6 | 67.8 | 61.3 | 56.6 | 66.2 | 56.6 |
 
-The drift row misses at seed 4, ss_cold, by 1.2 dB. There the model's zero of path I lies at code 11.48 at the slow trim condition and at 6.86 at -30 C and 1.08 V, 4.6 codes away, and at 16.21 at 85 C and 1.32 V (read by a scratch script from the kept block runs of the drift record at seed 4, with the DAC run again at code 24). The DAC's step follows the supply, 0.449 mV at 1.08 V against 0.500 mV at 1.2 V, which accounts for about half a code; the rest is the IM2's own move with supply and temperature. `make drift` holds each process's codes at all four extremes (`doc/drift_record.md`): over the ten seeds (revision 8665999, and 856635d for seeds 5 and 7) every process's worst lies at -30 C and 1.08 V, and the worst of all is 48.77 dBm (seed 4, ss). The row stands in `signoff/pending`, and three recorded attempts are owed.
+The drift row misses at seeds 4 and 8 at ss_cold, by 1.6 and 1.1 dB. Seed 4's zero of path I lies at code 11.11 at the slow trim condition on the repaired model, and the model moves that seed's typical zero by -5.26 codes from 27 C and 1.2 V to -30 C and 1.08 V, as the transistors move it by -4.74 codes (`make model_zeros` on revision 53835c1 and `make blocker_step` on revision 674f934); the DAC's step follows the supply, 0.449 mV at 1.08 V against 0.500 mV at 1.2 V, which accounts for about half a code, and the rest is the IM2's own move with supply and temperature. `make drift` on the repaired model holds each process's codes at all four extremes (revision 53835c1, seeds 1 to 4, `doc/drift_record.md`): every process's worst lies at -30 C and 1.08 V, and the worst of all is 48.41 dBm (seed 4, ss). On the model before the repair the row read 48.8 dBm at seed 4 and 50.4 dBm at seed 8 (CI of revision 856635d). The row stands in `signoff/pending`; the repair of the model is the first of its three recorded attempts.
 
 On transistors, the tester's own measurement was made at seeds 1, 2 and 4 (`make blocker_step` on revision d967c31) and at seed 3 and at seed 4 at -30 C and 1.08 V (revision 674f934), in `doc/blocker_step_record.md`: the DC step of each output when a -20 dBm blocker 190 MHz below the channel is switched on at 900 ns, at three code pairs, read after the start-up and the blocker's settling. Every run meets the record's drift check (0.265 uV at most); every run but two of seed 3 meets its settling check, which those two miss by 0.16 and 0.40 uV (2.164 and 2.404 uV against 2 uV, under 0.1 code). Each DAC code moves its own path's step by 27.7 to 31.8 uV at 27 C, against 27.5 to 31.5 uV on the model, and the other path's by under 0.8 uV. The zeros differ, as the table shows, and the model's searched codes are therefore not confirmed on transistors. The seventh recorded attempt (`doc/design_notes.md`) froze the die of seed 4 and traced 4.87 of the 5.63 codes of path I and 2.36 of the 3.46 of path Q to the switches' length draws (runs of revision 4098109, `doc/decomposition_record.md`); the eighth put the switches' channel charge and each gate's signal into the model, which moved those zeros by 0.59 and 0.08 codes. The mechanism is not found, and the item stands in `signoff/pending`.
 
@@ -149,11 +149,12 @@ The model's zeros are those of `make model_zeros` on revision 53835c1. From 27 C
 
 | seed | codes on the transistors' map I, Q | IIP2 on transistors, worse path (dBm) | run | model's codes I, Q | model's IIP2 (dBm) |
 |---|---|---|---|---|---|
-| 1 | 7, 18 | 75.56 | `make iip2`, revision 633e1d9 | 10, 18 | 72.83 |
-| 2 | 15, 23 | 63.73 | `make iip2`, revision d967c31 | 16, 22 | 63.56 |
-| 4 | 3, 14 | 71.43 | `make iip2`, revision d967c31 | 9, 18 | 70.57 |
+| 1 | 7, 18 | 75.56 | `make iip2`, revision 633e1d9 | 9, 18 | 70.75 |
+| 2 | 15, 23 | 63.73 | `make iip2`, revision d967c31 | 16, 23 | 63.92 |
+| 4 | 3, 14 | 71.43 | `make iip2`, revision d967c31 | 8, 18 | 70.33 |
+| 4 at -30 C, 1.08 V | 3, 14 | 52.18 | `make iip2`, revision 674f934, `RECORD_CORNER=tt_m30c_1v08` | 8, 18 | 51.78 (`make drift`, revision 53835c1) |
 
-The codes of seed 1 are the same on both records of the blocker step; those of seeds 2 and 4 moved by one code on path Q with the settled record. At these codes the 5 MHz product is 1.7 to 6.8 uV at the outputs. The start-up that an 800 ns run leaves in its last window was at most 2.4 uV in the 1600 ns runs of the IIP2 record (both codes at 16), which would lower a figure by up to about 7.5 dB, so each stays above +50 dBm. The model's figures are those of the trim bench in the fresh-clone CI of revision 856635d.
+The codes of seed 1 are the same on both records of the blocker step; those of seeds 2 and 4 moved by one code on path Q with the settled record. At these codes the 5 MHz product is 1.7 to 6.8 uV at the outputs. The start-up that an 800 ns run leaves in its last window was at most 2.4 uV in the 1600 ns runs of the IIP2 record (both codes at 16), which would lower a figure by up to about 7.5 dB, so each stays above +50 dBm. The model's figures at 27 C are those of the trim bench in the fresh-clone CI of revision 15d6302. At the transistors' codes the repaired model reads 54.00 dBm at the cold corner, on path Q, where the transistors' worse path is I (design notes).
 
 ![IIP2 against code](iip2_code.png)
 

@@ -287,7 +287,7 @@ From 27 C and 1.2 V to -30 C and 1.08 V, seed 4's zero of path I moves by -4.74 
 
 The runs of the wave: the six blocker-step runs took 58 to 60 CPU minutes each and 99 to 109 minutes of wall time, and the IIP2 record's gain run 35 and its two-tone run 33 CPU minutes (54 and 61 minutes of wall time), one thread each, with model builds and the drift record beside them on 8 cores.
 
-**The drift row on the repaired model (first recorded attempt).** The trim bench's command, run directly at seed 4 on revision e6bab4b (the first cut) with the header of the drift record's sample 4, reads the drift row at 48.44 dBm (ss_cold), against 48.77 dBm before the repair, with the typical die trimmed at 70.32 dBm and its codes held at 51.48 dBm (ss_hot). The repair of the model is the first of the three attempts owed for this row, and it does not meet it. `make drift` on the repaired model (revision 53835c1, seeds 1 to 4, `doc/drift_record.md`, 190 CPU minutes and 32 minutes of wall time, four seeds side by side with two builds each) gives 48.41 dBm at its worst (seed 4, ss, -30 C and 1.08 V), against 48.77 dBm before the repair, and 55.20, 54.26 and 53.15 dBm at seeds 1 to 3; every process's worst at every seed again lies at -30 C and 1.08 V. The typical process of seed 4 keeps 51.78 dBm there at its codes (8, 18). Seeds 5 to 10 were not run on the repaired model, because a record of ten seeds costs about 520 CPU minutes; the record of revision 8665999 gives them on the model before the repair.
+**The drift row on the repaired model (first recorded attempt).** The trim bench's command, run directly at seed 4 on revision e6bab4b (the first cut) with the header of the drift record's sample 4, reads the drift row at 48.44 dBm (ss_cold), against 48.77 dBm before the repair, with the typical die trimmed at 70.32 dBm and its codes held at 51.48 dBm (ss_hot). The fresh-clone CI of revision 15d6302, on the repaired model as built, reads the row at 48.405 dBm (seed 4, ss_cold) and 48.901 dBm (seed 8, ss_cold), against 48.769 and 50.4 dBm in the CI of revision 856635d; the other eight seeds lie from 52.02 to 56.61 dBm. The repair of the model is the first of the three attempts owed for this row, and it does not meet it. `make drift` on the repaired model (revision 53835c1, seeds 1 to 4, `doc/drift_record.md`, 190 CPU minutes and 32 minutes of wall time, four seeds side by side with two builds each) gives 48.41 dBm at its worst (seed 4, ss, -30 C and 1.08 V), against 48.77 dBm before the repair, and 55.20, 54.26 and 53.15 dBm at seeds 1 to 3; every process's worst at every seed again lies at -30 C and 1.08 V. The typical process of seed 4 keeps 51.78 dBm there at its codes (8, 18). Seeds 5 to 10 were not run on the repaired model, because a record of ten seeds costs about 520 CPU minutes; the record of revision 8665999 gives them on the model before the repair.
 
 ## Run times of this release
 
@@ -302,6 +302,8 @@ The `.ci/run` of revision 856635d, the first with the drift row (six model build
 The `.ci/run` of revision a8d4e08 (the frozen die and the seed-4 decomposition, which add no bench to CI) took 65 min 56 s of wall time (3956 s) and 437 CPU minutes (429 user, 7 system) on 8 cores in a fresh clone with an empty HOME and nothing else on the machine. SIGNOFF PASS for core, but SIGNOFF FAIL for tarmix: besides the pending iip2_drift, the gain bench at ff_cold had not finished after its 40 minutes, so the rows gain and model_gain had no value there. Its other corners had taken 36 to 40 minutes with CI's other benches beside them, against about 20 CPU minutes at one corner on an idle machine, so 40 minutes was only twice the bench's idle time and the earlier CIs had passed by a margin of a few minutes. The bench's limit is now 75 minutes, over three times its idle time. The signoff spec check of tarmix took 3532 s and its fault check 402 s.
 
 The `.ci/run` of revision 402bad8 (the gain bench's 75-minute limit) took 56 min 54 s of wall time (3414 s by the time of the whole script, 3410 s between the script's own marks) and 412 CPU minutes (406 user, 6 system) on 8 cores in a fresh clone with an empty HOME and nothing else on the machine. It ended SIGNOFF PASS for core and SIGNOFF OPEN for tarmix, whose one failing row, iip2_drift (48.769 dBm), is pending, with every figure as in the CI of revision a8d4e08 (IIP3 -4.436 dBm, IIP2 62.075 dBm, held 51.591 dBm, gain_tt 34.848 dB, NF 5.454 dB) and the gain rows now valued at every corner. The signoff spec check of tarmix took 3076 s and its fault check 312 s.
+
+The `.ci/run` of revision 15d6302 (the repaired model: the switches' charge and each gate's signal, and the records of this release) took 57 min 12 s of wall time (3432 s by the time of the whole script, 3429 s between the script's own marks) and 406 CPU minutes (400 user, 6 system) on 8 cores in a fresh clone with an empty HOME and nothing else on the machine. It ended SIGNOFF PASS for core and SIGNOFF OPEN for tarmix, whose one failing row, iip2_drift (48.405 dBm at seed 4, and 48.901 dBm at seed 8), is pending. Every other row is met: the model's IIP3 moved by under 0.1 dB (-4.36 dBm at ss_cold, its worst), the trimmed IIP2 reads 62.19 dBm (seed 9), the held IIP2 51.48 dBm (seed 4, ss_hot), and the transistor rows read as in the CI of revision 402bad8. The signoff spec check of tarmix took 3101 s and its fault check 306 s.
 
 ### The decks of one model build
 

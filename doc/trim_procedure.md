@@ -43,11 +43,11 @@ Each search takes 5 x (256 + 65536 + 3) clocks, and the six searches take 1,973,
 
 ## Residual IM2 and the pass rule
 
-The residual step of a path is the mean of its samples while the blocker is on less their mean while it is off, over 64 envelope periods at the held codes, converted to volts at the output. The logic forms the same sum for its decisions, but does not report it, so the tester takes it from the captured samples. With a -20 dBm blocker the step moves 28 to 32 uV per code of the path's own code on transistors at tt (blocker-step record, revision d967c31), and more on a slow die: on the model it moves 28.5 to 32.9 uV per code at tt, 37.2 to 43.6 uV at a slow die's trim condition (ss with wcs res, cap and hbt) and 23.9 to 27.2 uV at a fast one's (trim bench, fresh-clone CI of revision 856635d). The noise of the sum is about 0.05 codes rms with 100 uV rms of output noise, so the search resolves one code with margin.
+The residual step of a path is the mean of its samples while the blocker is on less their mean while it is off, over 64 envelope periods at the held codes, converted to volts at the output. The logic forms the same sum for its decisions, but does not report it, so the tester takes it from the captured samples. With a -20 dBm blocker the step moves 28 to 32 uV per code of the path's own code on transistors at tt (blocker-step record, revision d967c31), and more on a slow die: on the model it moves 27.5 to 31.8 uV per code at tt, 36.0 to 42.4 uV at a slow die's trim condition (ss with wcs res, cap and hbt) and 22.8 to 26.0 uV at a fast one's (trim bench, fresh-clone CI of revision 15d6302). The noise of the sum is about 0.05 codes rms with 100 uV rms of output noise, so the search resolves one code with margin.
 
 A receiver passes when both codes lie between 1 and 30 and, on each path, the residual steps at the stored code and at the next code toward the zero have opposite signs, or one of them is zero. The path's IM2 then vanishes between those two codes, so the stored code lies within one code of its zero whatever the step per code, and the rule holds on a slow die as on a fast one. A code at 0 or 31 means that the zero of that path's IM2 lies outside the trim range, and the receiver is rejected. The earlier rule, a residual step of at most 30 uV, failed a slow die at its best code whenever the zero lay more than about 0.7 to 0.8 code from it (30 uV against 37 to 44 uV per code), because the step per code is larger there. The trim bench checks the rule at the stored codes of each process's search (row trim_pass_rule).
 
-The IIP2 that a passing receiver reaches is set by the residual that no code nulls, not by the step: at the codes that the search stores on the transistors' own map, the worst seed of the blocker-step record reads +63.7 dBm on transistors, and the others +71.4 and +75.6 dBm (`make iip2`, doc/iip2_record.md). The procedure therefore claims about +64 dBm at 27 C and 1.2 V, 14 dB over the specification's +50 dBm, and that 14 dB is the margin for the move of the zero over temperature and supply. The trim bench holds each process's code at the corners of that process as `trim.iip2_drift_dbm`, and `make drift` holds it at the four extremes of temperature and supply (doc/drift_record.md), both on the model. The margin is not enough at every die: on the model, seed 4's slow die falls from 67.6 dBm at its trim condition to 48.8 dBm at -30 C and 1.08 V, as its zero moves 4.6 codes, so the row `iip2_drift` is not met and stands in `signoff/pending`.
+The IIP2 that a passing receiver reaches is set by the residual that no code nulls, not by the step: at the codes that the search stores on the transistors' own map, the worst seed of the blocker-step record reads +63.7 dBm on transistors, and the others +71.4 and +75.6 dBm (`make iip2`, doc/iip2_record.md). The procedure therefore claims about +64 dBm at 27 C and 1.2 V, 14 dB over the specification's +50 dBm, and that 14 dB is the margin for the move of the zero over temperature and supply. The trim bench holds each process's code at the corners of that process as `trim.iip2_drift_dbm`, and `make drift` holds it at the four extremes of temperature and supply (doc/drift_record.md), both on the model. The margin is not enough at every die: on the repaired model, seed 4's slow die falls from 66.6 dBm at its trim condition to 48.4 dBm at -30 C and 1.08 V (`make drift`, revision 53835c1), and seed 8's to 48.9 dBm at ss_cold (trim bench, fresh-clone CI of revision 15d6302), so the row `iip2_drift` is not met and stands in `signoff/pending`. On transistors, seed 4 held at the codes that the search stores on its own map at 27 C, (3, 14), keeps 52.18 dBm at tt, -30 C and 1.08 V, where its zero of path I has moved by 4.74 codes (`make iip2` and `make blocker_step` with `RECORD_CORNER=tt_m30c_1v08`, revision 674f934).
 
 ## Figures it rests on
 
@@ -55,6 +55,8 @@ The IIP2 that a passing receiver reaches is set by the residual that no code nul
 |---|---|---|
 | own effect of each DAC on its path's step, -20 dBm blocker | 28 to 32 uV per code | blocker-step record on transistors at tt, revision d967c31 |
 | worst IIP2 at the codes stored on the transistors' map | +63.7 dBm | `make iip2`, seed 2 at (15, 23), revision d967c31 |
+| IIP2 at tt, -30 C and 1.08 V at the codes stored at 27 C, seed 4 | +52.2 dBm | `make iip2` at (3, 14) with `RECORD_CORNER=tt_m30c_1v08`, revision 674f934 |
+| own effect of each DAC at tt, -30 C and 1.08 V, seed 4 | 38.7 and 40.9 uV per code | blocker-step record on transistors, revision 674f934 |
 | cross effect over own effect | 0.095 | `make trim_coupling`, transistors at tt |
 | DAC step at 1.2 V | 0.50 mV per code | dcop, transistors |
 | baseband pole | 3.7 MHz at tt | model bench, run of revision 206091d |
