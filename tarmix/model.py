@@ -290,8 +290,7 @@ def charge_control(terminals, v_chan):
     fit_low, fit_high, fit_step = CHARGE_FIT_GATES
     lines = ["* written by tarmix/model.py: the switches' intrinsic capacitances, from the kit model's operating-point"
              " outputs", ".control", "set wr_singlescale", "set wr_vecnames"]
-    ports = ("rf_p", "rf_n", "bb_i_p", "bb_i_n", "bb_q_p", "bb_q_n")
-    lines += [f"alter vf_{port} = {v_chan!r}" for port in ports] + [f"alter vf_{name} = 0" for name in SWITCHES]
+    lines += [f"alter vf_{port} = {v_chan!r}" for port in PORTS] + [f"alter vf_{name} = 0" for name in SWITCHES]
     probe, rf = terminals["i1"]
     bb = other[rf]
     rf_port = SWITCHES["i1"][0]
@@ -588,7 +587,7 @@ class Receiver:
             self.fit_error = max(self.fit_error, residual)
             self.switches[name] = Switch(table, self.vcm, b, t)
 
-        # the channel's charge: switch i1 in full, every switch's charge factor at its threshold
+        # the channel's charge: switch i1 in full, every switch by its charge factor and charge threshold
         names = ["v-sweep", "v_rf", "c_rr", "c_rb", "c_br", "c_bb"]
         sweep = spice.table(self.runs.path("charge_table.txt"), names)
         self.charge = SwitchCharge(*(sweep[name] for name in names), self.vcm)
@@ -643,15 +642,18 @@ class Receiver:
             drift = (wave.mean() - earlier.mean()) / period
             self.shapes[name] = wave - wave.mean() - drift * (times - times.mean())
 
-    def vg_shape(self, name, code_i, code_q, phase=None):
-        half = SWITCHES[name][2]
-        code = code_i if half[0] == "i" else code_q
+    def dac_gate(self, half, code):
+        """The DAC half's gate bias at a code, which must have been run."""
         if code not in self.runs.dac[half]:
             raise ModelError(f"the DAC was not run at code {code}")
+        return self.runs.dac[half][code]
+
+    def vg_shape(self, name, code_i, code_q, phase=None):
+        half = SWITCHES[name][2]
         shape = self.shapes[name]
         if phase is not None:
             shape = np.interp(np.mod(phase, 1.0 / F_LO), self.period_phase, shape, period=1.0 / F_LO)
-        return shape + self.runs.dac[half][code]
+        return shape + self.dac_gate(half, code_i if half[0] == "i" else code_q)
 
     # linear algebra over bins
 
@@ -709,7 +711,7 @@ class Receiver:
             over_time = self.charge.coefficients(self.gate_time[name] - threshold)
             self.charge_time[name] = {key: factor * value for key, value in over_time.items()}
             # the AC runs' static gate: the DAC's output at their codes, 16 and 16
-            static = self.charge.coefficients(np.array([self.runs.dac[half][16] - threshold]))
+            static = self.charge.coefficients(np.array([self.dac_gate(half, 16) - threshold]))
             self.charge_static[name] = {key: factor * float(static[key][0]) for key in ("f1", "f2")}
         self.omega = 2j * np.pi * F_GRID * self.bins
         lo_harmonics = {q: np.exp(2j * np.pi * q * F_LO * self.time) for q in harmonics["i1"]}

@@ -89,6 +89,14 @@ class RecordCorner:
             return "typical corner"
         return f"corner {self.name} (typical process, {self.temp:g} C, {self.vdd:g} V)"
 
+    def heading(self):
+        """What a record's heading adds for the corner: nothing at tt."""
+        return "" if self.name == "tt" else f", {self.name}"
+
+    def folder(self, base):
+        """A record's run folder for the corner: base itself at tt, so the typical records keep their place."""
+        return base if self.name == "tt" else os.path.join(base, self.name)
+
 
 TYPICAL = RecordCorner("tt", 27, 1.2)
 
@@ -567,9 +575,7 @@ def draw_check(run, draw, code_i, code_q):
 
 
 def iip2_section(tag, revision, tstop, gain_dbm, gain, runs, results, folders, draws, models, corner=TYPICAL):
-    heading = f"{tag}, runs {' '.join(f'{s}:{i}:{q}' for s, i, q in runs)}"
-    if corner.name != "tt":
-        heading += f", {corner.name}"
+    heading = f"{tag}, runs {' '.join(f'{s}:{i}:{q}' for s, i, q in runs)}{corner.heading()}"
     lines, gains = section_head(heading, "iip2", revision, f"{corner.text()} with the sign-off's mismatch at each"
                                 f" seed, tones 190 and 195 MHz below the LO at {IIP2_DBM} dBm each", tstop, gain,
                                 gain_dbm)
@@ -719,9 +725,8 @@ def iip2(args):
         gain = (gain_folder, run_all({"gain": gain_folder}, args.jobs)["gain"], False)
     else:
         gain = (gain_folder, earlier, True)
-    if corner.name != "tt":
-        base = os.path.join(base, corner.name)
-        os.makedirs(base, exist_ok=True)
+    base = corner.folder(base)
+    os.makedirs(base, exist_ok=True)
     draws = mismatch_draws(base, args.jobs, sorted({run[0] for run in runs}), corner.name)
     out = os.path.join(base, "signoff")
     samples = max(2, max(run[0] for run in runs))
