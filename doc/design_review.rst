@@ -38,7 +38,7 @@ First review
      - A frozen circuit converts no frequency, so the noise deck had no conversion gain, and its TIA saw a noise gain near 1.2 where the running TIA sees about 3.5.
      - serious
      - F = F_rf + F_bb. The op-amp transistors' noise is moved to the running noise gain, and the baseband noise is referred to the source through the deck's own conversion gain. Both sidebands of source noise are counted.
-     - ``noise`` prints the conversion gain it used. It reads 1.6 dB below gain.gain_db at tt and 5.1 dB below at ss_cold, outside the 1 dB asked, because a frozen switch has about twice its running on-resistance, so the estimate errs high. This stands in ``signoff/pending``. ``tests/test_noise.py`` holds known answers for the combination.
+     - ``noise`` prints the conversion gain it used. It reads 1.6 dB below gain.gain_db at tt and 5.1 dB below at ss_cold, outside the 1 dB asked, because a frozen switch has about twice its running on-resistance, which by itself raises the estimate. This stands in ``signoff/pending``. ``tests/test_noise.py`` holds known answers for the combination.
    * - R5
      - A 1 mV trim step leaves about +57 dBm after search on the worst seed.
      - minor
@@ -241,3 +241,8 @@ Cases whose fix is not built yet say so, and each stands in ``signoff/pending``.
      - minor
      - ``.nodeset`` values on the bias nodes so that each op converges directly, or the fallback's op shown equal to a settled transient's within 1 mV at every corner. Not built yet.
      - Not built yet. ``review-h7-fallback-ops`` stands in ``signoff/pending``.
+   * - H8
+     - The noise figure carried no frequency, though read at 1 MHz. Averaged over 10 kHz to 1.92 MHz it fails 7 dB at ss_hot and ss_cold.
+     - minor
+     - Stated as a spot figure at 1 MHz.
+     - README and datasheet.

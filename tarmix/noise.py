@@ -2,7 +2,7 @@
 
 The conversion gain takes the current that the rf side drives into the frozen
 mixer. A frozen switch has about twice its running on-resistance, so that gain
-reads low and the estimate errs high.
+reads low, which by itself raises the estimate.
 """
 
 import math

@@ -25,7 +25,7 @@ Tarmix is a SAW-less current-mode receive downconverter hard macro for the 2110 
 
 ## Results
 
-The core (both mixers and the four LO drivers with their Cc, Rb and freeze pulls) is drawn, and every figure of the receiver simulates it from its layout extraction (wiring capacitance only, each transistor's fingers joined). The LNTA, the TIAs, the bias and the trim DACs are still schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic. Each figure names its bench (a deck in `benches/`) and corner. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
+The core (both mixers and the four LO drivers with their Cc, Rb and freeze pulls) is drawn, and every figure of the receiver simulates it from its layout extraction (wiring capacitance only, each transistor's fingers joined). The LNTA, the TIAs, the bias and the trim DACs are still schematics with estimated wire loads, which is why signoff reports the rows as met on the schematic. Each figure names its bench (a deck in `benches/`) and corner. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis. It is a spot figure at 1 MHz. It does not cover the low end of the channel, where the TIA's flicker noise rises with its running noise gain, and averaged over 10 kHz to 1.92 MHz with that noise gain the estimate fails 7 dB at ss_hot and ss_cold.
 
 All figures below come from the `.ci/run` of revision 15d6302 in a fresh clone with an empty HOME on 2026-12-22, the first with the repaired model (the switches' charge, revisions e6bab4b and 53835c1), read from its `spec/values.csv` and from the logs of its command benches, unless a row names another run.
 
@@ -33,7 +33,7 @@ All figures below come from the `.ci/run` of revision 15d6302 in a fresh clone w
 |---|---|---|---|---|---|---|
 | conversion gain (dB, from EMF/2) | at least 25 | 34.85 | 33.12 | 32.21 | 35.36 | gain |
 | power (mW) | at most 36 at tt | 19.71 | | | | gain |
-| DSB noise figure, estimate (dB) | at most 7 (5 at tt, stretch) | 3.34 | 5.45 | 4.61 | 2.79 | noise |
+| DSB noise figure, estimate at 1 MHz (dB) | at most 7 (5 at tt, stretch) | 3.34 | 5.45 | 4.61 | 2.79 | noise |
 | worst S11, 2.11 to 2.17 GHz (dB) | at most -8 | -27.17 | -18.71 | -15.35 | -19.72 | s11 |
 | TIA differential phase margin, worse TIA (deg) | at least 55 | 87.3 | 87.7 | 84.9 | 86.6 | tia_loop |
 | TIA common-mode phase margin, worse TIA (deg) | at least 55 | 91.6 | 94.5 | 93.4 | 87.8 | tia_loop |
@@ -90,7 +90,7 @@ On transistors at tt with the extracted core, the tester's own measurement, the 
 
 The two-tone records on transistors were made before the gate bias followed the reference current, so they describe the earlier circuit. The out-of-band IIP3 was 1.62 dBm on the worse path (`make iip3` on revision 10f0e58, recorded in `doc/iip3_record.md`), with the product rising by 2.88 to 2.91 dB per dB over -35 to -25 dBm per tone, against 0.53 dBm on the model of that revision. Untrimmed, the IIP2 was 53.16 dBm at seed 1 and 53.14 dBm at seed 2 on the worse path (`make iip2`, recorded in `doc/iip2_record.md`), and each run drew exactly the sign-off's mismatch of its seed.
 
-The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, so it errs high at the slow corners (see `doc/design_notes.md`).
+The noise estimate refers the baseband noise through the conversion gain of the frozen circuit, which reads 0.6 dB below the gain bench at tt and 1.7 dB below at ss_cold, which by itself raises the estimate at the slow corners (see `doc/design_notes.md`).
 
 The short benches were also run once outside CI at ten corners that cross process, supply, temperature and passives inside the specified ranges (`make crossed` on revision 3fe208c, recorded in `doc/crossed_corners.md`). Signoff gives every row there as met. The peak switch gate voltage is highest at ss with bcs passives, 85 C and 1.32 V, where it reads 1.595 V against its limit of 1.6 V, and 1.585 V at ss_cold_high, where it read 1.686 V before the gate bias followed the reference current (`doc/design_notes.md`). The restart bench holds the baseband nodes at the supply through a fading 1 ohm, and at every crossed corner the nearer TIA's outputs started at least 0.64 V from vcm.
 

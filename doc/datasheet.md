@@ -43,7 +43,7 @@ The trim search logic is a separate synthesised block, clocked by the baseband A
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision 15d6302 in a fresh clone with an empty HOME on 2026-12-22, the first on the repaired model, (`signoff run signoff/tarmix.toml` and `signoff/core.toml`), unless its row names a record. The source column says whether a figure comes from the model, from transistors with the drawn core extracted (the LNTA, TIAs, bias and DACs are schematics with estimated wire loads), or from schematics only. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis.
+Every figure below comes from the `.ci/run` of revision 15d6302 in a fresh clone with an empty HOME on 2026-12-22, the first on the repaired model, (`signoff run signoff/tarmix.toml` and `signoff/core.toml`), unless its row names a record. The source column says whether a figure comes from the model, from transistors with the drawn core extracted (the LNTA, TIAs, bias and DACs are schematics with estimated wire loads), or from schematics only. The noise figure is an estimate from `.noise` with the LO frozen, because ngspice has no periodic noise analysis. It is a spot figure at 1 MHz. It does not cover the low end of the channel, where the TIA's flicker noise rises with its running noise gain, and averaged over 10 kHz to 1.92 MHz with that noise gain the estimate fails 7 dB at ss_hot and ss_cold.
 
 ### Conversion
 
@@ -52,7 +52,7 @@ Every figure below comes from the `.ci/run` of revision 15d6302 in a fresh clone
 | conversion gain (dB) | tone at the LO, from EMF/2 | 34.85 | 33.12 | 32.21 | 35.36 | at least 25 | extracted core |
 | model gain less transistor gain (dB) | same tone | 0.07 | 0.09 | 0.10 | 0.06 | at most 1 | model |
 | baseband pole (MHz) | -3 dB from DC | 3.74 | 3.01 | 3.05 | 4.75 | 2.5 to 6 | model |
-| DSB noise figure, estimate (dB) | LO frozen | 3.34 | 5.45 | 4.61 | 2.79 | at most 7 | extracted core |
+| DSB noise figure, estimate (dB) | LO frozen, spot at 1 MHz | 3.34 | 5.45 | 4.61 | 2.79 | at most 7 | extracted core |
 | worst S11 (dB) | 2.11 to 2.17 GHz, LO frozen | -27.17 | -18.71 | -15.35 | -19.72 | at most -8 | extracted core |
 | supply power (mW) | LO running | 19.71 | | | | at most 36 at tt | extracted core |
 
