@@ -194,7 +194,7 @@ Review of the third release
 ---------------------------
 
 The release with the per-die trim at each process, the drift row, the bracketing pass rule and the settled blocker-step record was run again in a fresh clone and, at two mismatch draws that no bench uses, on transistors and on the model.
-H1 to H4 are serious.
+H1 to H4 and H9 are serious.
 Cases whose fix is not built yet say so, and each stands in ``signoff/pending``.
 
 .. list-table::
@@ -246,3 +246,8 @@ Cases whose fix is not built yet say so, and each stands in ``signoff/pending``.
      - minor
      - Stated as a spot figure at 1 MHz.
      - README and datasheet.
+   * - H9
+     - The source and drain strips of every switch, 0.31 um wide at the 0.51 um finger pitch, stood 0.20 um apart over their 2 um run, under the 0.22 um of M1.e, at 160 gaps. The kit's KLayout deck, which signoff runs, reports no error where both lines are wider than 0.3 um.
+     - serious
+     - Strips of 0.29 um, 0.22 um apart.
+     - ``tests/test_layout_rules.py`` measures M1.e on the drawn core, and on a copy with the planted patch ``tests/faults/core_strip_width.patch``, where it finds all 160 gaps.

@@ -36,6 +36,10 @@ BB_FIRST, BB_PITCH, BB_WIDTH = 10.0, 1.6, 1.0
 DRIVER_Y = 17.4
 RING_X = 62.0
 DUMMY_W = 2.34
+# source and drain strips over the PCell's 0.16 um Metal1, at its 0.51 um finger pitch: 0.29 um is the widest
+# that leaves 0.22 um between strips (M1.e, for lines wider than 0.3 um over a run of more than 1 um) and still
+# takes one 0.19 um via1 with 0.05 um on each side (V1.c1)
+STRIP = 0.29
 
 
 def slot_x(slot):
@@ -80,14 +84,14 @@ def switch(cell, name, strap_side):
     rf_side = 1 if rf_net == "rf_p" else -1
     for strip in range(21):
         x = centre - HALF + 0.15 + 0.51 * strip
-        kit.rect(cell, "metal1", x - 0.155, -1.0, x + 0.155, 1.0)
+        kit.rect(cell, "metal1", x - STRIP / 2, -1.0, x + STRIP / 2, 1.0)
         side = rf_side if strip % 2 else -rf_side
         net = rf_net if strip % 2 else bb_net
         bus = RF_BUS if net.startswith("rf") else bb_bus(net)
         lane = side_frame(cell, side)
-        lane.via(x - 0.155, 0.1, x + 0.155, 0.95, "metal1", "metal2")
-        lane.rect("metal2", x - 0.155, 0.1, x + 0.155, bus[1])
-        lane.via(x - 0.155, bus[0], x + 0.155, bus[1], "metal2", "metal3")
+        lane.via(x - STRIP / 2, 0.1, x + STRIP / 2, 0.95, "metal1", "metal2")
+        lane.rect("metal2", x - STRIP / 2, 0.1, x + STRIP / 2, bus[1])
+        lane.via(x - STRIP / 2, bus[0], x + STRIP / 2, bus[1], "metal2", "metal3")
 
 
 def gate_route_x(name):

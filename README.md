@@ -96,6 +96,10 @@ The short benches were also run once outside CI at ten corners that cross proces
 
 Rows not met or not built yet are listed in `signoff/pending`, which CI prints.
 
+## Known issues
+
+The kit's KLayout deck, which signoff's drc runs, reports a Metal1 line wider than 0.3 um that stands under 0.22 um from a narrower one over a run of more than 1.0 um (M1.e), but not two such wide lines, so SIGNOFF PASS for the core does not cover that case. `tarmix/layout_rules.py` measures M1.e as the rule is written, and the Python tests run it on the drawn core, where it finds no fault, and on a copy with the planted patch `tests/faults/core_strip_width.patch`, where it finds all 160 gaps between the switches' strips.
+
 ## Trim search logic
 
 The trim codes are found on the tester by `trim_search` (`rtl/trim_search.sv`), a successive-approximation search clocked by the baseband ADC's sample clock of 61.44 MHz. The tester applies a CW blocker 190 MHz below the channel, switched on and off by a square envelope, and the IM2 of each path then moves its baseband output in step with the envelope. For each bit from the MSB down, the logic sets the trial bit, skips `settle_count` samples while the output settles, and adds `sample_count` samples, each taken positive while the blocker is on and negative while it is off. With RISING at 1, a positive sum means that the code is too high, and the trial bit is cleared. Otherwise it is kept. The search ends within one code of the zero of the IM2 when the noise of the sum is small against the IM2 of one code. Both paths share the sequencer and have a sum register each, so a start can search I, Q or both.
@@ -171,7 +175,7 @@ ngspice 45 with the PDK under `$PDK_ROOT`, Magic, Netgen, Icarus Verilog, Python
 | `layout/` | the drawing scripts of the core (`core.py`) and its LO driver (`lo_driver.py`), the configuration that gives Magic's own extraction, and the script of the layout plots |
 | `flow/` | the OpenROAD flow of the trim search logic: its configuration, constraints, clock tree step, track and routing settings, and the scripts that time the routed design at one Liberty corner and check its routing |
 | `benches/` | ngspice decks, one per figure group, the model's block runs in `benches/model/`, and in `benches/records/` the two-tone deck and the configurations of recorded make targets |
-| `tarmix/` | Python code: the model with its gain, model and trim benches, the noise combination, the trim sensitivity, two-tone, blocker-step, drift and crossed-corner records, the joining of the extracted core's fingers, the frozen die and its decomposition, the IM2 map, the production tester's model, and the runners of the trim search, the logic bench and the flow bench |
+| `tarmix/` | Python code: the model with its gain, model and trim benches, the noise combination, the trim sensitivity, two-tone, blocker-step, drift and crossed-corner records, the joining of the extracted core's fingers, the frozen die and its decomposition, the IM2 map, the production tester's model, the measurement of Metal1's space beside wide lines (M1.e) on the drawn core, and the runners of the trim search, the logic bench and the flow bench |
 | `tests/` | pytest tests with their inputs in `tests/cases/`, the logic testbench and reset test in `tests/logic/`, and the planted fault patches in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the receiver (`tarmix.toml`) and of the drawn core (`core.toml`), the copy of the locked limits, and the pending list |
 | `doc/` | the datasheet, the trim procedure, the design review table, design notes, the trim coupling, IIP3, IIP2, blocker-step, frozen-die, decomposition, drift and crossed-corner records, the attempts on the held-code IIP2, and the plots |

@@ -176,7 +176,7 @@ The trim codes are found on the tester by `trim_search`, clocked by the baseband
 
 ## Layout
 
-The core holds both mixers, the four LO drivers, their coupling capacitors and bias resistors in 23959 um2 (DRC clean, LVS matched to the schematic). The eight switches sit in one row, interleaved common-centroid.
+The core holds both mixers, the four LO drivers, their coupling capacitors and bias resistors in 23959 um2 (no error in the kit's DRC deck or in the Metal1 space beside wide lines, M1.e, which that deck does not report between two wide lines and the Python tests measure; LVS matched to the schematic). The eight switches sit in one row, interleaved common-centroid.
 
 ![Drawn core](core_layout.png)
 

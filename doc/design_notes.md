@@ -104,11 +104,13 @@ The core is drawn by `layout/core.py` from the kit's PCells. The eight switches 
 
 **Extraction finger by finger.** Magic writes each finger as a device of its own, 292 devices for the core's 49 transistors. A 100 ns run of the two-tone trim deck (the whole chain) at tt took 220 s of ngspice user time with the mixer and drivers split into fingers, against 110 s with the schematic's devices, so every transient of the chain would have taken about twice as long. The netlist that is simulated is Magic's with the fingers of each transistor joined again (`tarmix/pex.py`, run by `make layout`). It keeps the junction areas and perimeters that Magic found and every wiring capacitance, and signoff compares it with the schematic and with Magic's capacitance. Joining also keeps one mismatch draw per transistor, as in the schematic. `signoff extract` on a configuration that names its own netlist returns that netlist, so Magic's netlist comes from `layout/extract.toml`, which does not.
 
-**IM2 offset from the drawn gates.** The first drawn core (revision ca42bdb) read an IM2 of 14.9 uV at I and 10.9 uV at Q with both DACs at mid-scale (`make trim_coupling`, tt), about 6 and 4 codes of the own effect, against under 1 uV on the schematic. Each switch had one gate strap, on its driver's side, and the source and drain strips that crossed it were rf on some switches and baseband on others. The gate routes also crossed the rf bus of their own side only. In mixer I the gates of S1 and S4 then coupled 1.9 fF to their own rf net and 0.05 fF to the other, and those of S2 and S3 1.0 and 0.4 fF, which lets the blockers move the two pairs' gate voltages unequally. Every switch now has a strap on both sides, so the rf strips cross one and the baseband strips the other, and each rf net runs a second bus on the far side beyond the other net's, so every gate route crosses both. The pairs now differ by 0.2 fF, and the mid-scale IM2 is 3.6 uV on both paths (revision 3dad650). Each RF node carries 129 fF of wiring in place of 81 fF.
+**IM2 offset from the drawn gates.** The first drawn core (revision ca42bdb) read an IM2 of 14.9 uV at I and 10.9 uV at Q with both DACs at mid-scale (`make trim_coupling`, tt), about 6 and 4 codes of the own effect, against under 1 uV on the schematic. Each switch had one gate strap, on its driver's side, and the source and drain strips that crossed it were rf on some switches and baseband on others. The gate routes also crossed the rf bus of their own side only. In mixer I the gates of S1 and S4 then coupled 1.9 fF to their own rf net and 0.05 fF to the other, and those of S2 and S3 1.0 and 0.4 fF, which lets the blockers move the two pairs' gate voltages unequally. Every switch now has a strap on both sides, so the rf strips cross one and the baseband strips the other, and each rf net runs a second bus on the far side beyond the other net's, so every gate route crosses both. The pairs now differ by 0.2 fF, and the mid-scale IM2 is 3.6 uV on both paths (revision 3dad650). Each RF node then carried 129 fF of wiring in place of 81 fF.
 
 **Substrate ring corners.** The ring's four sides were first separate tie cells that touched only at the corners, which the DRC deck refused as notches (Act.a, Act.b, pSD.a). The side ties now run the ring's full height.
 
 **Large via arrays.** The via arrays along the RF buses broke V3.b1, which asks for a wider space in arrays of more than three by three. Every via array is now drawn at 0.30 um space.
+
+**Metal1 space between the switch strips.** The source and drain strips over the switches' fingers were drawn 0.31 um wide at the PCell's 0.51 um finger pitch, so two lines wider than 0.3 um stood 0.20 um apart over their 2 um run, under the 0.22 um of M1.e, at each of the 160 gaps. The kit's KLayout deck, which signoff's drc runs, separates Metal1 from its own parts wider than 0.3 um, and that reports a wide line beside a narrower one but not two wide lines (seen on a test layout of both pairs through the kit's `run_drc.py`). The strips are now 0.29 um wide and 0.22 um apart, and `tarmix/layout_rules.py` measures M1.e on the drawn core in the Python tests. Each RF node carries 125 fF of wiring in place of 129 fF, and each baseband node about 2 fF less (`make layout`).
 
 ## Run times
 
