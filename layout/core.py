@@ -84,14 +84,15 @@ def switch(cell, name, strap_side):
     rf_side = 1 if rf_net == "rf_p" else -1
     for strip in range(21):
         x = centre - HALF + 0.15 + 0.51 * strip
-        kit.rect(cell, "metal1", x - STRIP / 2, -1.0, x + STRIP / 2, 1.0)
+        left, right = x - STRIP / 2, x + STRIP / 2
+        kit.rect(cell, "metal1", left, -1.0, right, 1.0)
         side = rf_side if strip % 2 else -rf_side
         net = rf_net if strip % 2 else bb_net
         bus = RF_BUS if net.startswith("rf") else bb_bus(net)
         lane = side_frame(cell, side)
-        lane.via(x - STRIP / 2, 0.1, x + STRIP / 2, 0.95, "metal1", "metal2")
-        lane.rect("metal2", x - STRIP / 2, 0.1, x + STRIP / 2, bus[1])
-        lane.via(x - STRIP / 2, bus[0], x + STRIP / 2, bus[1], "metal2", "metal3")
+        lane.via(left, 0.1, right, 0.95, "metal1", "metal2")
+        lane.rect("metal2", left, 0.1, right, bus[1])
+        lane.via(left, bus[0], right, bus[1], "metal2", "metal3")
 
 
 def gate_route_x(name):

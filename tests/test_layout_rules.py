@@ -2,6 +2,7 @@ import importlib.util
 import os
 import shutil
 import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -85,9 +86,12 @@ def test_missing_or_garbled_file_or_wrong_cell_fails(tmp_path):
 
 
 def drawn_core(layout_dir):
-    """The core drawn in memory by the drawing scripts in `layout_dir`."""
-    import sys
-    sys.path.insert(0, layout_dir)
+    """The core drawn in memory by the drawing scripts in `layout_dir`.
+
+    core.py puts its own folder on sys.path to import kit and lo_driver; the path and the modules are
+    restored afterwards, so that the next call imports another folder's copies.
+    """
+    saved_path = list(sys.path)
     try:
         for name in ("kit", "lo_driver", "core"):
             sys.modules.pop(name, None)
@@ -97,7 +101,7 @@ def drawn_core(layout_dir):
         layout = core.kit.new_layout()
         return layout, core.draw(layout)
     finally:
-        sys.path.remove(layout_dir)
+        sys.path[:] = saved_path
         for name in ("kit", "lo_driver", "core"):
             sys.modules.pop(name, None)
 
