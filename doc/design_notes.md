@@ -110,7 +110,7 @@ The core is drawn by `layout/core.py` from the kit's PCells. The eight switches 
 
 **Large via arrays.** The via arrays along the RF buses broke V3.b1, which asks for a wider space in arrays of more than three by three. Every via array is now drawn at 0.30 um space.
 
-**Metal1 space between the switch strips.** The source and drain strips over the switches' fingers were drawn 0.31 um wide at the PCell's 0.51 um finger pitch, so two lines wider than 0.3 um stood 0.20 um apart over their 2 um run, under the 0.22 um of M1.e, at each of the 160 gaps. The kit's KLayout deck, which signoff's drc runs, separates Metal1 from its own parts wider than 0.3 um, and that reports a wide line beside a narrower one but not two wide lines (seen on a test layout of both pairs through the kit's `run_drc.py`). The strips are now 0.29 um wide and 0.22 um apart, and `tarmix/layout_rules.py` measures M1.e on the drawn core in the Python tests. Each RF node carries 125 fF of wiring in place of 129 fF, and each baseband node about 2 fF less (`make layout`).
+**Metal1 space between the switch strips.** The source and drain strips over the switches' fingers were drawn 0.31 um wide at the PCell's 0.51 um finger pitch, so two lines wider than 0.3 um stood 0.20 um apart over their 2 um run, under the 0.22 um of M1.e, at each of the 160 gaps. The kit's KLayout deck, which signoff's drc runs, separates Metal1 from its own parts wider than 0.3 um, and that reports a wide line beside a narrower one but not two wide lines (seen on a test layout of both pairs through the kit's `run_drc.py`, run by hand on 2026-12-24 and not kept). The strips are now 0.29 um wide and 0.22 um apart, and `tarmix/layout_rules.py` measures M1.e on the drawn core in the Python tests. Each RF node carries 125 fF of wiring in place of 129 fF, and each baseband node about 2 fF less (`make layout` on revisions 34c8ca7 and 9208194).
 
 ## Run times
 
